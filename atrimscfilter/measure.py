@@ -16,13 +16,14 @@ RESET_RELEASE = 10e-6
 SAMPLE_LEAD = 20e-9
 
 MULTITONE_TONES = (1e3, 3e3, 6e3)
-MULTITONE_START = 0.75e-3
-MULTITONE_LENGTH = 1.0e-3
+MULTITONE_START = 0.34375e-3
+MULTITONE_LENGTH = 0.5e-3
 TONE_FREQUENCY = 2e3
-TONE_START = 0.75e-3
+TONE_START = 0.34375e-3
 TONE_LENGTH = 0.5e-3
 THD_HARMONICS = tuple(range(2, 8))
 RESAMPLE_POINTS = 4096
+FIT_CONDITION_LIMIT = 1e3
 
 VREF = 0.5
 VDD = 1.2
@@ -159,6 +160,49 @@ def tone_amplitude(samples, frequency, rate):
     return 2 * np.sum(samples * np.exp(-2j * np.pi * frequency * n / rate)) / len(samples)
 
 
+def fit_amplitudes(samples, frequencies, rate):
+    """Complex amplitude of each frequency from a least-squares fit of a DC term and a cosine and a sine at each.
+
+    The result follows tone_amplitude, so a cos + b sin gives a - jb, and the window need not hold whole periods.
+    """
+    samples = np.asarray(samples, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    unknowns = 1 + 2 * len(frequencies)
+
+    # Refuse a fit that the samples cannot settle
+    if len(samples) < unknowns:
+        raise MeasureError(f"{len(samples)} samples cannot fit {unknowns} unknowns (a DC term and a cosine and "
+                           f"a sine at each of {len(frequencies)} frequencies)")
+    for frequency in frequencies:
+        if frequency <= 0 or frequency >= rate / 2:
+            raise MeasureError(f"{frequency:g} Hz cannot be fitted at {rate:g} S/s; each frequency must lie "
+                               f"above 0 Hz and below half the sample rate ({rate / 2:g} Hz)")
+    for k, frequency in enumerate(frequencies):
+        same = np.flatnonzero(np.isclose(frequencies[k + 1:], frequency, rtol=1e-9, atol=0))
+        if same.size:
+            raise MeasureError(f"two regressors at {frequency:g} Hz (frequencies {k} and {k + 1 + same[0]}) "
+                               "cannot be told apart")
+
+    # Build the regressors
+    n = np.arange(len(samples))
+    phases = 2 * np.pi * np.outer(n, frequencies) / rate
+    columns = np.empty((len(samples), unknowns))
+    columns[:, 0] = 1.0
+    columns[:, 1::2] = np.cos(phases)
+    columns[:, 2::2] = np.sin(phases)
+
+    # Refuse regressors that the window leaves nearly alike
+    norms = np.linalg.norm(columns, axis=0)
+    condition = np.linalg.cond(columns / norms)
+    if not condition <= FIT_CONDITION_LIMIT:
+        raise MeasureError(f"the fit of {', '.join(f'{f:g}' for f in frequencies)} Hz over {len(samples)} "
+                           f"samples is ill-conditioned (condition number {condition:.3g} above "
+                           f"{FIT_CONDITION_LIMIT:g}); lengthen the window or space the frequencies")
+
+    solution = np.linalg.lstsq(columns, samples, rcond=None)[0]
+    return solution[1::2] - 1j * solution[2::2]
+
+
 def harmonic_distortion_db(samples, fundamental, rate, harmonics=THD_HARMONICS):
     fundamental_power = abs(tone_amplitude(samples, fundamental, rate)) ** 2
     harmonic_power = sum(abs(tone_amplitude(samples, h * fundamental, rate)) ** 2
@@ -210,10 +254,14 @@ def output_window(record, timing, start, length):
     return outputs, inputs
 
 
+def multitone_amplitudes(samples, tones, rate, images):
+    """Fitted amplitude of each tone, with each tone's image at rate/2 - f in the fit when asked."""
+    frequencies = list(tones) + ([rate / 2 - frequency for frequency in tones] if images else [])
+    return np.abs(fit_amplitudes(samples, frequencies, rate)[:len(tones)])
+
+
 def measure_multitone(record, counts, timing=Timing(), tones=MULTITONE_TONES, start=MULTITONE_START,
                       length=MULTITONE_LENGTH):
-    for frequency in tones:
-        check_coherent(frequency, length)
     outputs, inputs = output_window(record, timing, start, length)
 
     # Run the designed filter on every frame since frame 0
@@ -223,13 +271,17 @@ def measure_multitone(record, counts, timing=Timing(), tones=MULTITONE_TONES, st
     measured = stream_samples(record, timing, outputs[-1] + 1, inputs=False)[outputs]
     x_window = x[inputs]
 
+    # Fit the tones, and the output images, since the window holds no whole period of every tone.
+    # At the input rate an image at rate/2 - f falls on the tone itself, so the input fit has the tones only.
+    measured_amplitudes = multitone_amplitudes(measured, tones, timing.output_rate, images=True)
+    designed_amplitudes = multitone_amplitudes(designed, tones, timing.output_rate, images=True)
+    input_amplitudes = multitone_amplitudes(x_window, tones, timing.input_rate, images=False)
+
     # Compare tone by tone
     deviations = []
     gains = {}
-    for frequency in tones:
-        measured_amplitude = abs(tone_amplitude(measured, frequency, timing.output_rate))
-        designed_amplitude = abs(tone_amplitude(designed, frequency, timing.output_rate))
-        input_amplitude = abs(tone_amplitude(x_window, frequency, timing.input_rate))
+    for frequency, measured_amplitude, designed_amplitude, input_amplitude in zip(
+            tones, measured_amplitudes, designed_amplitudes, input_amplitudes):
         deviations.append(20 * np.log10(measured_amplitude / designed_amplitude))
         gains[gain_name(frequency)] = 20 * np.log10(measured_amplitude / input_amplitude)
     return {

@@ -26,21 +26,21 @@ xlines imaster vbr vbn vbp vcn vcp vdd 0 bias_lines
 * sampling-slot phase levels
 vs s 0 {vdd}
 vsn sn 0 0
-vh h 0 0
-vhn hn 0 {vdd}
+vh hold 0 0
+vhn holdn 0 {vdd}
 
 * half-delay classes, inputs at vcm, outputs on their hold loads
-xh vcm vcm hp hn vcm s sn s sn h hn vbn vbp vcn vcp vdd 0 half_delay nt=5
-xhs vcm vcm hsp hsn vcm s sn s sn h hn vbn vbp vcn vcp vdd 0 half_delay_small nt=3
+xh vcm vcm hp hn vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 half_delay nt=5
+xhs vcm vcm hsp hsn vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 half_delay_small nt=3
 xloadhp hp 0 cap_cmim w=38u l=38u
 xloadhn hn 0 cap_cmim w=38u l=38u
 xloadhsp hsp 0 cap_cmim w=26u l=26u
 xloadhsn hsn 0 cap_cmim w=26u l=26u
 
 * summers, inputs at vcm
-xr vcm vcm vcm vcm vcm vcm rp rn vcm s sn s sn h hn vbn vbp vcn vcp vdd 0 summer_rec
-xs0 vcm vcm vcm vcm vcm vcm s0p s0n vcm s sn s sn h hn vbn vbp vcn vcp vdd 0 summer_s0
-xs1 vcm vcm vcm vcm vcm vcm s1p s1n vcm s sn s sn h hn vbn vbp vcn vcp vdd 0 summer_s1
+xr vcm vcm vcm vcm vcm vcm rp rn vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 summer_rec
+xs0 vcm vcm vcm vcm vcm vcm s0p s0n vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 summer_s0
+xs1 vcm vcm vcm vcm vcm vcm s1p s1n vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 summer_s1
 xloadrp rp 0 cap_cmim w=27u l=27u
 xloadrn rn 0 cap_cmim w=27u l=27u
 xloads0p s0p 0 cap_cmim w=26u l=26u

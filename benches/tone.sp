@@ -11,12 +11,19 @@ rcm vcm_src vcm 10k
 vrefsrc vref_src 0 pwl(0 0 5u 0.5)
 rref vref_src vref 10k
 
-* clock and reset through 1 kOhm; rising clock edges at k*T
+* clock and reset through 1 kOhm; rising clock edges 0.5 ns after k*T
 * The clock has 20 ns edges: with 5 ns edges Newton stalled at the kit cells' clock inputs.
-vclk clk_src 0 pulse(0 {vdd} 15.625u 20n 20n 7.7925u 15.625u)
+vclk clk_src 0 pulse(0 {vdd} 15.6255u 20n 20n 7.7925u 15.625u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 10u 0 10.005u {vdd})
 rrst rst_src rst_n 1k
+
+* time-step marker, loaded by a resistor and joined to nothing else
+* Its breakpoints, just before every clock edge, make each edge start with steps of tens of ps. Edges
+* without an earlier breakpoint started with 1 to 2 ns steps, in which the kit's divider latch flipped
+* at fast with the clock still at 0.14 V, or ngspice stopped with a time step too small at vcm.
+vmark mark 0 pulse(0 1 15.6252u 0.1n 0.1n 0.1n 7.8125u)
+rmark mark 0 1k
 
 * held 32 kS/s stream from the stage before
 * The stage before changes its sample early in slot B and holds it for a frame.
@@ -44,7 +51,7 @@ shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 
 save v(vdd) v(xinp) v(xinn) v(outp) v(outn) v(cal_done) i(vdd)
 stop when time > 8u
-tran 200n 1.27m
+tran 500n 0.85m
 delete all
 option reltol=1e-3 abstol=1e-12 chgtol=1e-14
 resume
@@ -53,7 +60,7 @@ let half = vsup/2
 meas tran t_done when v(cal_done)=half rise=1
 let cycles = (t_done - 10u)/15.625u
 echo "cal_cycles = $&cycles"
-meas tran iavg avg i(vdd) from=0.75m to=1.25m
+meas tran iavg avg i(vdd) from=0.34375m to=0.84375m
 let power_uw = -iavg*vsup*1e6
 echo "power_uw = $&power_uw"
 set wr_singlescale

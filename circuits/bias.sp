@@ -13,8 +13,11 @@ xr1 ns mid vss rppd w=0.5u l=7000u  ; rppd, its +170 ppm/K meets the slight rise
 xr2 mid vss vss rppd w=0.5u l=7000u  ; second half of the 7.2 Mohm string
 
 * start-up
-xs1 st1 ng vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; pull-up, gated by ng so it weakens once the loop runs
-xs2 st ng st1 vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; in series with xs1 to halve its waste
-xs3 st ng vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; clears st once ng is up
+* Release the kick by the core current, not by ng: the supply ramp couples ng up to 0.5 V through the
+* gate of xp2, which held a kick cleared by ng off while the core crept up for some 40 us.
+xs1 st1 vss vdd vdd sg13_lv_pmos w=0.15u l=100u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; fixed pull-up of a few nA, so an undershoot of ng cannot set the kick again
+xs2 st ng st1 vdd sg13_lv_pmos w=0.15u l=100u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; gated by ng, so the state with the kick on, praw pulled low and ng at vdd lets st go
+xs3 st ns vss vss sg13_lv_nmos w=0.3u l=50u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; copy of xm1: it sinks the core current only once ns nears its final level, so st clears above about 80 % of it
+xcst st vdd cap_cmim w=26u l=26u  ; 1 pF to vdd: the ramp lifts st at power-up, while a dip of the core current from a code step must charge it for tens of us before the kick can fire
 xs4 praw st vss vss sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; thick oxide, an lv kick leaks 10 % of the core current at fast
 .ends bias

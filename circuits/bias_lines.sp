@@ -27,7 +27,7 @@ xcopyn vbn vbr vdd vdd sg13_lv_pmos w=8u l=10u ng=4 as=1.82p ad=1.82p ps=11.82u 
 xdioden vbn vbn vss vss sg13_lv_nmos w=8u l=20u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u            $ four vbn units, 160 um2
 
 * vcn line, 1 Iu through a unit diode and a cascode replica
-xsourcecn vcn vbp vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u                  $ one vbp unit
+xsourcecn vcn vbr vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u                  $ one vbr unit; fed from vbp, vcn and vbp held each other off at power-up
 xstackcn vcn vcn stackcn vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ the tail cascodes' 2u/20u unit: long, so DIBL does not shift it, and its Vgs is above 3 UT at fast
 xunitcn stackcn stackcn vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ one vbn unit as a diode, so stackcn sits at vbn
 

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. Each row gives the
 failing case they showed, its severity, the fix now in the design, and the test or run that covers
-it. A second review of the plan added cases S1 to S3. "Pending" in the last column means that the
-covering bench is listed in ``signoff/pending`` with its reason.
+it. A second review of the plan added cases S1 to S3. A review of the first landing added cases L1
+to L9, of which L1 and L2 are entered below and the others are still open design work. "Pending"
+in the last column means that the covering bench is listed in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -67,8 +68,9 @@ covering bench is listed in ``signoff/pending`` with its reason.
    * - R10
      - About 1,400 MOS and 2 ms runs would take too long in CI.
      - serious
-     - CMFB switches single devices; windows of one 2 kHz period and one millisecond.
-     - ``make count`` (1,161 MOS, 428 MIM units) and the CPU time of the whole-circuit runs (README)
+     - CMFB switches single devices; a search of 17 cycles and windows of 0.5 ms from 0.344 ms, so
+       each whole-circuit run simulates 0.85 ms.
+     - ``make count`` (1,161 MOS, 428 MIM units) and the core-minute ledger that ``.ci/run`` prints
    * - R11
      - The 1/10 grid cannot reach 45 dB.
      - minor
@@ -87,8 +89,11 @@ covering bench is listed in ``signoff/pending`` with its reason.
    * - R14
      - The bias line cannot settle in one reset slot; the MSB is decided 9% low.
      - serious
-     - Each trial code is held four slots; the ramp copy sits on its own light line (vbr).
-     - ``cal`` bench: ramp current in each window against its settled value
+     - The ramp copy sits on its own light line (vbr), which settles within a slot for the later
+       bits, so each of their trial codes is held one slot. The MSB trial, the largest step, is
+       applied at reset release and held four slots.
+     - ``cal`` bench: ramp current at the start of each window (``i1_first`` to ``i5_first``)
+       against its end; the same currents as with a four-slot hold, within 0.07% at tt
    * - S1
      - The half-unit cell on during the windows rounds the wrong way: a target of 32.4 units ends
        at 31, 4.3% low.
@@ -112,3 +117,16 @@ covering bench is listed in ``signoff/pending`` with its reason.
      - A drift limit at a frozen code belongs in the bias and settling budgets, with a bench that
        applies the code found at -40 C at 125 C and the reverse.
      - pending (``drift`` bench not built yet)
+   * - L1
+     - The noise bench gave the H cell's negative output the net of the hold-level source, so that
+       cell sat railed and the estimate read 614 uVrms.
+     - serious
+     - The phase levels have nets of their own; the estimate is 437 uVrms at 27 C and 480 uVrms at
+       125 C, still over 400.
+     - ``noise`` bench (pending: over the limit)
+   * - L2
+     - CI used about 272 core-minutes, over the 120-minute limit on a 2-core machine.
+     - serious
+     - Shorter search and windows (see R10); a core-minute ledger with a 200 core-minute budget and
+       no run over 25 minutes.
+     - ledger printed by ``.ci/run`` and recorded in the README

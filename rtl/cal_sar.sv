@@ -13,8 +13,8 @@ module cal_sar (
     output logic       cal_done
 );
 
-  localparam logic [2:0] WAIT_LAST = 3'd7;
-  localparam logic [2:0] HOLD_LAST = 3'd3;
+  localparam logic [2:0] WAIT_LAST = 3'd2;
+  localparam logic [2:0] HOLD_LAST = 3'd0;
 
   localparam logic [2:0] PH_WAIT    = 3'd0;
   localparam logic [2:0] PH_HOLD    = 3'd1;
@@ -47,11 +47,13 @@ module cal_sar (
     end else begin
       case (phase)
         PH_WAIT: begin
-          count <= count + 3'd1;
+          // Apply the MSB trial at once, because its step from the reset code is the one that the
+          // lines take longest to follow.
+          count    <= count + 3'd1;
+          cal_code <= trial_bit;
           if (count == WAIT_LAST) begin
-            phase    <= PH_HOLD;
-            count    <= 3'd0;
-            cal_code <= cal_code | trial_bit;
+            phase <= PH_HOLD;
+            count <= 3'd0;
           end
         end
 

@@ -29,7 +29,9 @@ for stage in synth floorplan place cts route finish; do
     exit 1
   fi
 done
-echo "sar_flow: flow done in $(( $(date +%s) - start )) s"
+elapsed=$(( $(date +%s) - start ))
+echo "$elapsed" > "$work/seconds"
+echo "sar_flow: flow done in $elapsed s"
 
 # Check the routed products
 for file in "$results/6_final.v" "$results/6_final.spef" "$results/6_final.odb" \

@@ -4,7 +4,7 @@
 module cal_sar_tb;
 
   localparam int UNITS_BASE = 30;
-  localparam int DONE_CYCLES = 40;
+  localparam int DONE_CYCLES = 20;
   localparam int TIMEOUT_CYCLES = 100;
 
   logic clk = 1'b0;
@@ -95,7 +95,7 @@ module cal_sar_tb;
     end
 
     check(cal_done, "cal_done rises");
-    check(cycles <= DONE_CYCLES, "cal_done within 40 cycles");
+    check(cycles <= DONE_CYCLES, "cal_done within 20 cycles");
     check(windows == 5, "one window per bit");
     check(cal_code == expected_code(target), "code keeps the largest current below the target");
     check(half_on, "half unit on once done");

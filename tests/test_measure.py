@@ -87,8 +87,8 @@ def designed_tones(counts, frames, gains_db=(0.0, 0.0, 0.0)):
     return outputs
 
 
-FRAMES = 70
-END = 2.1e-3
+FRAMES = 30
+END = 0.85e-3
 
 
 def run_multitone(tmp_path, counts, y, **options):
@@ -157,6 +157,79 @@ def test_bias_errors_signed_by_tail():
     assert errors[3] == pytest.approx(0.0, abs=1e-9)
 
 
+# Tone fit
+
+FIT_AMPLITUDES = (0.1, 0.07, 0.03)
+FIT_PHASES = (0.4, -1.1, 2.5)
+
+
+def fit_samples(rate, amplitudes=FIT_AMPLITUDES, images=(0.0, 0.0, 0.0), offset=0.02):
+    """Samples of the multitone over exactly one measurement window, with an image of each tone if asked."""
+    n = np.arange(round(measure.MULTITONE_LENGTH * rate))
+    samples = np.full(len(n), offset)
+    for frequency, amplitude, phase, image in zip(measure.MULTITONE_TONES, amplitudes, FIT_PHASES, images):
+        samples += amplitude * np.cos(2 * np.pi * frequency * n / rate + phase)
+        samples += image * np.sin(2 * np.pi * (rate / 2 - frequency) * n / rate + 0.3)
+    return samples
+
+
+def test_default_windows_start_on_a_frame():
+    for start, length in ((measure.MULTITONE_START, measure.MULTITONE_LENGTH),
+                          (measure.TONE_START, measure.TONE_LENGTH)):
+        assert start / TIMING.slot == pytest.approx(22, abs=1e-9)
+        assert length == pytest.approx(0.5e-3)
+
+
+def test_default_windows_hold_enough_samples():
+    time = np.array([0.0, 1e-3])
+    record = {"time": time}
+    outputs, inputs = measure.output_window(record, TIMING, measure.MULTITONE_START, measure.MULTITONE_LENGTH)
+    assert len(outputs) == 32
+    assert len(inputs) == 16
+
+
+def test_fit_recovers_unequal_amplitudes():
+    amplitudes = measure.multitone_amplitudes(fit_samples(64e3), measure.MULTITONE_TONES, 64e3, images=True)
+    assert amplitudes == pytest.approx(FIT_AMPLITUDES, rel=1e-6)
+
+
+def test_fit_at_the_input_rate_recovers_unequal_amplitudes():
+    amplitudes = measure.multitone_amplitudes(fit_samples(32e3), measure.MULTITONE_TONES, 32e3, images=False)
+    assert amplitudes == pytest.approx(FIT_AMPLITUDES, rel=1e-6)
+
+
+def test_fit_ignores_the_images():
+    samples = fit_samples(64e3, images=(0.05, 0.02, 0.08))
+    amplitudes = measure.multitone_amplitudes(samples, measure.MULTITONE_TONES, 64e3, images=True)
+    assert amplitudes == pytest.approx(FIT_AMPLITUDES, rel=1e-6)
+
+    # Show that an image left out of the fit would move the tones
+    without = measure.multitone_amplitudes(samples, measure.MULTITONE_TONES, 64e3, images=False)
+    assert np.max(np.abs(without / FIT_AMPLITUDES - 1)) > 1e-3
+
+
+def test_fit_matches_the_bin_over_whole_periods():
+    n = np.arange(64)
+    samples = 0.3 * np.cos(2 * np.pi * 3e3 * n / 64e3 + 0.7) + 0.05 * np.sin(2 * np.pi * 5e3 * n / 64e3)
+    fitted = measure.fit_amplitudes(samples, [3e3, 5e3], 64e3)
+    assert fitted == pytest.approx([measure.tone_amplitude(samples, f, 64e3) for f in (3e3, 5e3)], abs=1e-12)
+
+
+@pytest.mark.parametrize("samples, frequencies, rate, message", [
+    (10, [1e3, 3e3, 6e3, 31e3, 29e3, 26e3], 64e3, "10 samples cannot fit 13 unknowns"),
+    (32, [1e3, 32e3], 64e3, "32000 Hz cannot be fitted"),
+    (32, [1e3, 40e3], 64e3, "40000 Hz cannot be fitted"),
+    (32, [0.0, 3e3], 64e3, "0 Hz cannot be fitted"),
+    (32, [16e3, 32e3 - 16e3], 64e3, "two regressors at 16000 Hz"),
+    (32, [1e3, 3e3, 1e3], 64e3, "two regressors at 1000 Hz"),
+    (16, [1e3, 32e3 - 1e3], 32e3, "31000 Hz cannot be fitted"),
+    (32, [1e3, 1.001e3], 64e3, "ill-conditioned"),
+])
+def test_ill_conditioned_fit_fails(samples, frequencies, rate, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.fit_amplitudes(np.ones(samples), frequencies, rate)
+
+
 # Multitone
 
 def test_multitone_of_the_designed_filter(tmp_path, counts):
@@ -165,11 +238,12 @@ def test_multitone_of_the_designed_filter(tmp_path, counts):
     assert figures["interp_err_db"] < -120
     assert figures["passband_dev_db"] < 1e-6
 
-    # The designed response at each tone is about the passband gain of 2 on a zero-stuffed input
+    # The designed response at each tone is about the passband gain of 2 on a zero-stuffed input.
+    # The stimulus starts at frame 0, and 13 frames later its start-up still shows at 4 parts in 1e7.
     for frequency in measure.MULTITONE_TONES:
         expected = 20 * np.log10(abs(design.rational_response(counts.numerator(), counts.denominator(),
                                                               [frequency])[0]) / 2)
-        assert figures[measure.gain_name(frequency)] == pytest.approx(expected, abs=1e-6)
+        assert figures[measure.gain_name(frequency)] == pytest.approx(expected, abs=1e-5)
 
 
 def test_multitone_twice_the_gain_fails_clearly(tmp_path, counts):
@@ -188,8 +262,25 @@ def test_multitone_swapped_slots_fail_clearly(tmp_path, counts):
 
 def test_multitone_flipped_sign_fails_clearly(tmp_path, counts):
     y = design.polyphase_output(counts, multitone_input(FRAMES))
-    figures = run_multitone(tmp_path, counts, y, swap_sides=True)
-    assert figures["interp_err_db"] == pytest.approx(20 * np.log10(2), abs=1e-6)
+    straight = run_multitone(tmp_path, counts, y)
+    flipped = run_multitone(tmp_path, counts, y, swap_sides=True)
+    assert flipped["interp_err_db"] == pytest.approx(20 * np.log10(2), abs=1e-6)
+
+    # Check that the amplitudes alone cannot see the flip
+    assert flipped["passband_dev_db"] < 1e-6
+    for frequency in measure.MULTITONE_TONES:
+        name = measure.gain_name(frequency)
+        assert flipped[name] == pytest.approx(straight[name], abs=1e-9)
+
+
+@pytest.mark.parametrize("tone", range(len(measure.MULTITONE_TONES)))
+def test_multitone_one_tone_doubled(tmp_path, counts, tone):
+    gains_db = [0.0] * len(measure.MULTITONE_TONES)
+    gains_db[tone] = 20 * np.log10(2)
+    figures = run_multitone(tmp_path, counts, designed_tones(counts, FRAMES, gains_db))
+
+    # The start-up of the stimulus at frame 0 is no tone of the fit, and leaks into it at parts in 1e7
+    assert figures["passband_dev_db"] == pytest.approx(20 * np.log10(2), abs=1e-5)
 
 
 def test_multitone_one_slot_late_fails_clearly(tmp_path, counts):
@@ -215,6 +306,22 @@ def test_sampling_at_the_wrong_end_of_the_slot_fails(tmp_path, counts):
 def test_multitone_worst_tone_in_both_orders(tmp_path, counts, gains_db, worst):
     figures = run_multitone(tmp_path, counts, designed_tones(counts, FRAMES, gains_db))
     assert figures["passband_dev_db"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_truncated_multitone_record_fails(tmp_path, counts):
+    y = design.polyphase_output(counts, multitone_input(FRAMES))
+    path = stream_record(tmp_path / "multitone.dat", multitone_input(FRAMES), y, 0.84e-3)
+    record = measure.read_record(path, measure.INPUT_COLUMNS + measure.OUTPUT_COLUMNS)
+    with pytest.raises(MeasureError, match="before the window's end at 0.00084375 s"):
+        measure.measure_multitone(record, counts)
+
+
+def test_multitone_record_ending_before_the_window_fails(tmp_path, counts):
+    y = design.polyphase_output(counts, multitone_input(FRAMES))
+    path = stream_record(tmp_path / "multitone.dat", multitone_input(FRAMES), y, 0.3e-3)
+    record = measure.read_record(path, measure.INPUT_COLUMNS + measure.OUTPUT_COLUMNS)
+    with pytest.raises(MeasureError, match="outside the record"):
+        measure.measure_multitone(record, counts)
 
 
 # Tone

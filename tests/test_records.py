@@ -72,7 +72,7 @@ def long_record(path, end):
 
 
 def test_truncated_multitone_record_fails(tmp_path, capsys):
-    path = long_record(tmp_path / "short.dat", 1.6e-3)
+    path = long_record(tmp_path / "short.dat", 0.8e-3)
     assert measure.main(["multitone", str(path)]) == 1
     assert "truncated record" in capsys.readouterr().err
 

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Core-minute ledger of a sign-off run."""
+
+import argparse
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+# Each ngspice run is one thread, and the flow runs on two
+FLOW_THREADS = 2
+
+
+def run_seconds(folder):
+    """Seconds from a run's deck being written to its log's last line."""
+    deck, log = folder / "run.sp", folder / "run.log"
+    if not deck.is_file() or not log.is_file():
+        return None
+    return max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)
+
+
+def bench_of(folder, spec):
+    return folder.relative_to(spec).parts[0]
+
+
+def collect(out):
+    spec = out / "spec"
+    if not spec.is_dir():
+        raise FileNotFoundError(f"{spec}: no sign-off runs found")
+    benches = defaultdict(list)
+    missing = []
+    for deck in sorted(spec.rglob("run.sp")):
+        seconds = run_seconds(deck.parent)
+        if seconds is None:
+            missing.append(deck.parent)
+            continue
+        benches[bench_of(deck.parent, spec)].append(seconds)
+    return benches, missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="scripts/ledger.py", description=__doc__)
+    parser.add_argument("out", type=Path, nargs="?", default=Path("build/signoff/atrimscfilter"),
+                        help="sign-off output folder (default %(default)s)")
+    parser.add_argument("--flow-seconds", type=Path, default=Path("build/sar_flow/seconds"),
+                        help="wall time of the flow, written by scripts/sar_flow.sh")
+    args = parser.parse_args(argv)
+
+    # Read every run's time
+    try:
+        benches, missing = collect(args.out)
+    except FileNotFoundError as error:
+        print(f"ledger: error: {error}", file=sys.stderr)
+        return 1
+    for folder in missing:
+        print(f"ledger: no time for {folder} (deck or log missing)")
+
+    # Print one line a bench, longest first
+    total = 0.0
+    longest = 0.0
+    print(f"{'bench':<18} {'runs':>5} {'core-min':>9} {'longest min':>12}")
+    for bench, seconds in sorted(benches.items(), key=lambda item: -sum(item[1])):
+        total += sum(seconds)
+        longest = max(longest, max(seconds))
+        print(f"{bench:<18} {len(seconds):>5} {sum(seconds) / 60:>9.1f} {max(seconds) / 60:>12.1f}")
+
+    # Add the flow, which runs outside the sign-off's run folders
+    if args.flow_seconds.is_file():
+        flow = float(args.flow_seconds.read_text().split()[0]) * FLOW_THREADS
+        total += flow
+        print(f"{'sar_flow':<18} {1:>5} {flow / 60:>9.1f} {flow / FLOW_THREADS / 60:>12.1f}")
+    else:
+        print(f"ledger: no flow time in {args.flow_seconds}")
+    print(f"core_minutes = {total / 60:.1f}")
+    print(f"longest_run_minutes = {longest / 60:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -36,9 +36,21 @@ the plan's, which came from a 1/10 grid fit.
 **Clock generator delays.** The non-overlap and early-phase delays are an inverter slewing into a MIM
 capacitor, in two taps per phase, instead of chains of kit delay cells. See failure 4.
 
-**Calibration timing.** The whole-circuit benches measure from 0.75 ms instead of 1.0 ms, because the
-search finishes at 37.4 cycles (0.594 ms) at every corner run so far, and each millisecond of
-simulated time costs about half an hour of CPU. A project row requires cal_done before 0.7 ms.
+**Calibration timing.** The search applies the MSB trial at the first clock edge after reset release,
+waits three cycles, and then holds each later trial code for one cycle before its window, instead of
+waiting eight cycles and holding every code for four. The ramp copy sits on its own light line
+(vbr), which settles within a slot for the small steps of the later bits. The MSB step from the reset
+code (30 to 46 units) is the exception: held one cycle, its window started 2.6% low and took 0.55%
+less charge, so the MSB is now held for four cycles. With this sequence the cal bench at tt gives the
+same currents at the start of every window as with the old four-cycle hold, within 0.07%. The search
+finishes at 17.4 cycles (0.281 ms), and the whole-circuit benches measure from 0.344 ms over 0.5 ms,
+so that each whole-circuit run simulates 0.85 ms instead of 1.27 or 1.77 ms. A project row requires
+cal_done within 19 cycles (0.31 ms).
+
+**Multitone window.** The multitone is measured over 0.5 ms, half a period of its 1 kHz tone, so each
+tone's amplitude comes from a least-squares fit of the 32 output samples to a constant, the three
+tones and their images at 32 kHz minus each tone. The fit refuses a window with fewer samples than
+unknowns or a badly conditioned set of frequencies.
 
 ## Block interfaces
 
@@ -123,13 +135,48 @@ simulated time costs about half an hour of CPU. A project row requires cal_done 
 30. **The search's flow added three hold-repair delay cells**, one on the reset input, because the
     input minimum delay is 0. Setup slack is large at 64 kHz (12.5 us at slow, 5% derate); the worst
     hold slack is 0.12 ns at fast, from the routed layout with the flow's extracted parasitics.
-31. **The bias reference does not start in the whole circuit at tt and slow.** With the supply ramped
-    in 5 us and every OTA on the bias lines, praw still sat at 0.92 V (almost no current) 40 us after
-    the ramp at tt, and the tone bench drew 0.76 uW with a gain of -18 dB at tt; at fast (leakage helps)
-    the same circuit drew 7.2 uW and gave -0.08 dB, 51.8 dB of image rejection and -79.6 dB of THD.
-    Cause, from a 40 us run of the whole circuit at tt with the reference's nodes saved: the ramp
-    couples ng up to 0.25 to 0.53 V through the large gate of xp2, so xs3 holds the kick node st below
-    6 mV and the kick never fires; the loop then creeps up on its own, far too slowly for the 15 to 20
-    pF of gate on praw. The start-up bench passed (41.7 us at tt) because it has no OTAs on the lines.
-    Open: the kick must be released by the reference's own current (a copy into a sense node), not by
-    the ng voltage, and the start-up bench must carry the whole load and the reset code.
+31. **The bias reference did not start in the whole circuit at tt and slow.** With the supply ramped
+    in 5 us, the tone bench drew 0.76 uW and its gain was -18 dB at tt, while fast (where leakage
+    helps) gave -0.08 dB. A 400 us run of the whole circuit at tt with the reference's nodes saved
+    showed two causes. The ramp couples ng up to 0.25 to 0.53 V through the large gate of xp2, so xs3
+    held the kick node st near 0 and the kick never fired; the core then crept up on its own and
+    reached its current only after some 40 us. Worse, the vcn line took its current from a vbp unit
+    while the vbp line's cascode had its gate on vcn, so with both lines off neither could start
+    (vcn stayed at 2 mV and vbp at 1.15 V to the end of the run). The vcn line now takes its current
+    from a vbr unit, and the kick is released by the core current (see 32). The start-up bench passed
+    before because the lines started there from the ramp's coupling. It now holds the whole circuit
+    under reset, with every OTA on the lines and the search's reset code, after a 5 us and a 1 ms
+    supply ramp.
+32. **A kick cleared by a copy of xm1 relaxed as an oscillator** while its pull-up was gated by ng
+    alone. The kick overshot the core current to about 3 uA, ng then fell to 0.23 V as praw
+    recovered, and the pull-up, now strong, set the kick again every 30 us or so. A pull-up with its
+    gate at vss alone then left a second stable state at fast in the cal bench's operating point
+    (the kick on, praw pulled low, so that ns could not rise, and ng at vdd), with every unit current
+    four to five times too large at -40 and 27 C. The pull-up is now two 0.15u/100u PMOS in series,
+    one gated by vss, which limits it to a few nA, and one gated by ng, which lets st go in that
+    state. A code step of the search still dipped the core current far enough at fast and -40 C to set
+    the kick, and the calibration then oscillated. A 1 pF MIM from st to vdd fixes that: the ramp
+    lifts st at power-up, and a short dip must charge it for tens of us before the kick can fire. The
+    core then settles within 9 to 19 us of a 5 us ramp (startup bench), and the cal bench calibrates
+    at every corner and temperature.
+33. **Output noise over the limit (first attempt).** With the noise bench's phase nets fixed, the
+    estimate reads 437 uVrms at 27 C and 480 uVrms at 125 C (noise bench, tt), and the summers R, S0
+    and S1 give about 70% of the output noise power. Folding sources of 0.7u/20u fingers (gm/I near
+    10 /V instead of 19 /V), with the vbp diode cascoded from vcp and the vcp replica moved to match,
+    brought the estimate to 407 and 442 uVrms with every settling and stability figure held (settle,
+    hd_settle_small and stability benches at tt, slow and fast). The same noise deck with the folding
+    sources made noiseless reached only 356 and 368 uVrms, so the folding sources alone cannot meet
+    the row. The change is not in the design yet, because its 14 um2 vbp fingers also set every OTA's
+    supply current against C_cal*vref/T and have not been run over the mismatch seeds. Capacitance
+    and current in the summers are the next lever.
+34. **The kit's divider latch flipped at a clock edge, and ngspice stopped with a time step too small.**
+    The slow multitone stopped at 171.875 us, and later runs at 203.125 and 234.375 us, each at a
+    clock edge with a time step of 2.5e-19 s and the trouble placed at vcm, whatever the tolerances,
+    iteration limit or integration method. A run at fast that went on showed the divider's flip-flop
+    toggling while the clock was still at 0.14 V, in the first 2 ns step after the edge's
+    breakpoint, and the output then ran one sample early (THD -34 dB). Every failing edge was one
+    without another breakpoint just before it, so that its first step was 1 to 2 ns long, while the
+    edges that meet the input's track pulse started with steps of 50 ps. The whole-circuit benches
+    carry a marker source, joined to nothing but a resistor, whose breakpoints fall just before every
+    clock edge.
+
