@@ -47,7 +47,7 @@ shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 
 save rst_n cal_done ramp vramp#branch vcopy#branch vota6#branch vota4#branch vota3#branch
 + code0 code1 code2 code3 code4 window strobe cmp_clk decision vbr praw
-tran 20n 340u
+tran 100n 340u
 
 * cycles from reset release to cal_done
 meas tran t_done when v(cal_done)=0.6 rise=1

@@ -11,7 +11,7 @@ rcm vcm_src vcm 10k
 vrefsrc vref_src 0 pwl(0 0 5u 0.5)
 rref vref_src vref 10k
 
-* clock and reset through 1 kOhm; rising clock edges 0.5 ns after k*T
+* clock and reset through 1 kOhm; rising clock edges 0.5 ns after k*T, behind the marker below
 * The clock has 20 ns edges: with 5 ns edges Newton stalled at the kit cells' clock inputs.
 vclk clk_src 0 pulse(0 {vdd} 15.6255u 20n 20n 7.7925u 15.625u)
 rclk clk_src clk 1k
@@ -53,7 +53,7 @@ shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 
 save v(vdd) v(xinp) v(xinn) v(outp) v(outn) v(cal_done) i(vdd)
 stop when time > 8u
-tran 500n 0.85m
+tran 1u 0.85m
 delete all
 option reltol=1e-3 abstol=1e-12 chgtol=1e-14
 resume

@@ -62,14 +62,21 @@ delete all
 option reltol=1e-3 abstol=1e-12 chgtol=1e-14
 resume
 
-* last time outside 2 % of the final core current, from the end of each ramp
+* last time outside 2 % of the final value, for the core current (v(ns) over the resistor string)
+* and for the supply current of every OTA and line, from the end of each ramp
 let ifast = v(xfast.xref.ns)
 let islow = v(xref_slow.ns)
+let sfast = -i(vfast)
+let sslow = -i(vslow)
 let n = length(time)
 let final_fast = ifast[n-1]
 let final_slow = islow[n-1]
+let supply_fast = sfast[n-1]
+let supply_slow = sslow[n-1]
 let settle_fast_us = 0
 let settle_slow_us = 0
+let lines_fast_us = 0
+let lines_slow_us = 0
 let k = 0
 while k < n
   if abs(ifast[k] - final_fast) > 0.02*abs(final_fast)
@@ -78,25 +85,6 @@ while k < n
   if abs(islow[k] - final_slow) > 0.02*abs(final_slow)
     let settle_slow_us = (time[k] - 1m)*1e6
   end
-  let k = k + 1
-end
-
-* A current already settled when its ramp ends counts as zero.
-let settle_fast_us = max(settle_fast_us, 0)
-let settle_slow_us = max(settle_slow_us, 0)
-let settle_us = max(settle_fast_us, settle_slow_us)
-let ns_fast_mv = final_fast*1e3
-let ns_slow_mv = final_slow*1e3
-
-* supply current of every OTA and line: settled within 2 %, and not stuck low
-let sfast = -i(vfast)
-let sslow = -i(vslow)
-let supply_fast = sfast[n-1]
-let supply_slow = sslow[n-1]
-let lines_fast_us = 0
-let lines_slow_us = 0
-let k = 0
-while k < n
   if abs(sfast[k] - supply_fast) > 0.02*supply_fast
     let lines_fast_us = (time[k] - 5u)*1e6
   end
@@ -105,9 +93,16 @@ while k < n
   end
   let k = k + 1
 end
+
+* A value already settled when its ramp ends counts as zero.
+let settle_fast_us = max(settle_fast_us, 0)
+let settle_slow_us = max(settle_slow_us, 0)
 let lines_fast_us = max(lines_fast_us, 0)
 let lines_slow_us = max(lines_slow_us, 0)
+let settle_us = max(settle_fast_us, settle_slow_us)
 let lines_us = max(lines_fast_us, lines_slow_us)
+let ns_fast_mv = final_fast*1e3
+let ns_slow_mv = final_slow*1e3
 let supply_ua = min(supply_fast, supply_slow)*1e6
 print ns_fast_mv ns_slow_mv settle_fast_us settle_slow_us settle_us
 print lines_fast_us lines_slow_us lines_us supply_ua

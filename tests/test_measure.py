@@ -70,9 +70,9 @@ def write_columns(path, time, columns):
             handle.write(" ".join(f"{value: .12e}" for value in row) + "\n")
 
 
-def multitone_input(frames, tones=measure.MULTITONE_TONES, amplitudes=None):
+def multitone_input(frames, tones=measure.MULTITONE_TONES, amplitudes=None, first=0):
     amplitudes = amplitudes or [0.1] * len(tones)
-    m = np.arange(frames)
+    m = np.arange(first, frames)
     return sum(a * np.sin(2 * np.pi * f * m / TIMING.input_rate + 0.3 * k)
                for k, (f, a) in enumerate(zip(tones, amplitudes)))
 
@@ -234,16 +234,25 @@ def test_ill_conditioned_fit_fails(samples, frequencies, rate, message):
 
 def test_multitone_of_the_designed_filter(tmp_path, counts):
     figures = run_multitone(tmp_path, counts, design.polyphase_output(counts, multitone_input(FRAMES)))
-    print(figures)
     assert figures["interp_err_db"] < -120
     assert figures["passband_dev_db"] < 1e-6
 
+
+
+def test_multitone_gains_follow_the_designed_response(tmp_path, counts):
+    # Run the stimulus for 200 frames before the record, so that the output is in steady state
+    history = 200
+    x = multitone_input(FRAMES, first=-history)
+    y = design.polyphase_output(counts, x)[2 * history:]
+    path = stream_record(tmp_path / "multitone.dat", x[history:], y, END)
+    figures = measure.measure_multitone(measure.read_record(path, measure.INPUT_COLUMNS + measure.OUTPUT_COLUMNS),
+                                        counts)
+
     # The designed response at each tone is about the passband gain of 2 on a zero-stuffed input.
-    # The stimulus starts at frame 0, and 13 frames later its start-up still shows at 4 parts in 1e7.
     for frequency in measure.MULTITONE_TONES:
         expected = 20 * np.log10(abs(design.rational_response(counts.numerator(), counts.denominator(),
                                                               [frequency])[0]) / 2)
-        assert figures[measure.gain_name(frequency)] == pytest.approx(expected, abs=1e-5)
+        assert figures[measure.gain_name(frequency)] == pytest.approx(expected, abs=1e-6)
 
 
 def test_multitone_twice_the_gain_fails_clearly(tmp_path, counts):
@@ -308,19 +317,13 @@ def test_multitone_worst_tone_in_both_orders(tmp_path, counts, gains_db, worst):
     assert figures["passband_dev_db"] == pytest.approx(worst, abs=1e-6)
 
 
-def test_truncated_multitone_record_fails(tmp_path, counts):
+@pytest.mark.parametrize("end, message", [(0.84e-3, "before the window's end at 0.00084375 s"),
+                                          (0.3e-3, "outside the record")])
+def test_short_multitone_record_fails(tmp_path, counts, end, message):
     y = design.polyphase_output(counts, multitone_input(FRAMES))
-    path = stream_record(tmp_path / "multitone.dat", multitone_input(FRAMES), y, 0.84e-3)
+    path = stream_record(tmp_path / "multitone.dat", multitone_input(FRAMES), y, end)
     record = measure.read_record(path, measure.INPUT_COLUMNS + measure.OUTPUT_COLUMNS)
-    with pytest.raises(MeasureError, match="before the window's end at 0.00084375 s"):
-        measure.measure_multitone(record, counts)
-
-
-def test_multitone_record_ending_before_the_window_fails(tmp_path, counts):
-    y = design.polyphase_output(counts, multitone_input(FRAMES))
-    path = stream_record(tmp_path / "multitone.dat", multitone_input(FRAMES), y, 0.3e-3)
-    record = measure.read_record(path, measure.INPUT_COLUMNS + measure.OUTPUT_COLUMNS)
-    with pytest.raises(MeasureError, match="outside the record"):
+    with pytest.raises(MeasureError, match=message):
         measure.measure_multitone(record, counts)
 
 

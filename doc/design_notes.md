@@ -180,3 +180,10 @@ unknowns or a badly conditioned set of frequencies.
     carry a marker source, joined to nothing but a resistor, whose breakpoints fall just before every
     clock edge.
 
+35. **The small half-delay cell's last microsecond moved 0.0107% at fast** (hd_settle_small bench),
+    against 0.0095% before the vcn line took its current from vbr instead of vbp. The vbr unit
+    copies the master at a larger Vsd than the vbp diode sees, so the tail cascodes sit at a
+    slightly different level. Open: the row is listed in signoff/pending.
+36. **The cal bench cost about a minute of CPU per run** because its 20 ns print step capped every
+    time step at 20 ns over 340 us. A 100 ns print step gives the same codes and bias errors (tt,
+    every temperature, within 0.001%) in 0.4 minutes.
