@@ -51,7 +51,7 @@ shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 
 save v(vdd) v(xinp) v(xinn) v(outp) v(outn) v(cal_done) i(vdd)
 stop when time > 8u
-tran 1u 0.85m
+tran 500n 0.85m
 delete all
 option reltol=1e-3 abstol=1e-12 chgtol=1e-14
 resume

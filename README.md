@@ -27,7 +27,7 @@ every corner and temperature.
 The table is a copy of the sign-off's own `spec/table.md` from the run named below. Rows that are not
 met are listed with their reasons in `signoff/pending`.
 
-Run: `.ci/run` on a clean clone, 2026-12-23, sign-off 1.6c, schematic netlists (no block is drawn
+Run: the first `.ci/run` on a clean clone named under CI below, 2026-12-23, sign-off 1.6c, schematic netlists (no block is drawn
 yet), corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 125 C).
 
 The whole circuit starts, calibrates in 17.4 clock cycles and interpolates at every corner: -39.0 dB
@@ -114,18 +114,26 @@ Other targets:
 `.ci/run` checks the machine's tools, makes the Python environment, and runs `make test`, then
 prints a core-minute ledger of the sign-off's simulations (`scripts/ledger.py`: the time of each
 ngspice run, which uses one thread, and twice the flow's wall time, since it runs on two),
-`signoff/pending` and its own wall time. The last run took 1,632 s on 8 cores. Its ledger:
+`signoff/pending` and its own wall time.
 
-| bench | runs | core-minutes | longest run, minutes |
-|---|---|---|---|
-| tone | 3 | 78.8 | 26.7 |
-| multitone | 3 | 78.7 | 26.5 |
-| cal | 42 | 35.9 | 1.0 |
-| startup | 3 | 8.4 | 3.5 |
-| clockgen, settle, hd_settle_small, cal_cmp, stability, noise, cal_leak | 20 | 5.5 | 0.5 |
-| sar_flow | 1 | 2.7 | 1.4 |
-| total | | 210.1 | 26.7 |
+The results table above comes from the first of two clean-clone runs on 2026-12-23 (1,632 s on
+8 cores, SIGNOFF OPEN). The second run had the cal bench at a 100 ns print step and the
+whole-circuit benches at a 1 us largest step. Its slow tone stopped at 578 us with a time step too
+small, so it ended SIGNOFF FAIL, and the whole-circuit decks went back to the 0.5 us step of the
+first run. The cal bench keeps the 100 ns step, with which all 42 of its runs passed or missed
+exactly as before. No clean-clone run has been made of the final commit as a whole.
+
+| bench | first run: runs, core-minutes, longest minutes | second run: runs, core-minutes, longest minutes |
+|---|---|---|
+| tone | 3, 78.8, 26.7 | 3, 75.7, 28.2 (slow stopped) |
+| multitone | 3, 78.7, 26.5 | 3, 83.3, 28.6 |
+| cal | 42, 35.9, 1.0 | 42, 19.4, 0.5 |
+| startup | 3, 8.4, 3.5 | 3, 9.2, 3.8 |
+| clockgen, settle, hd_settle_small, cal_cmp, stability, noise, cal_leak | 20, 5.5, 0.5 | 20, 6.0, 0.5 |
+| sar_flow | 1, 2.7, 1.4 | 1, 3.1, 1.5 |
+| total | 210.1, 26.7 | 196.6, 28.6 |
 
 The budget is 200 core-minutes with no run over 25 minutes, so that CI fits its 120-minute limit on
-a 2-core machine as well. The six whole-circuit runs (0.85 ms each, about 1,160 MOS, some 870 time
-steps per slot, most of them at the clock edges) take most of it, and the budget is not met yet.
+a 2-core machine as well. With the cal bench's shorter step the ledger comes to about 193
+core-minutes, but each whole-circuit run (0.85 ms, about 1,160 MOS, some 870 time steps per slot,
+most of them at the clock edges) still takes 26 to 29 minutes, so the budget is not met yet.

@@ -187,3 +187,7 @@ unknowns or a badly conditioned set of frequencies.
 36. **The cal bench cost about a minute of CPU per run** because its 20 ns print step capped every
     time step at 20 ns over 340 us. A 100 ns print step gives the same codes and bias errors (tt,
     every temperature, within 0.001%) in 0.4 minutes.
+37. **A 1 us largest step in the whole-circuit benches let the slow tone stop** at 578 us with a time
+    step too small (trouble at vcm), in a clean-clone CI run, and saved only 3% of the time steps. The
+    benches keep the 0.5 us print step.
+
