@@ -205,13 +205,18 @@ def test_rayleigh_command_prints_two_figures(counts):
     result = subprocess.run([sys.executable, "-m", "atrimscfilter.rayleigh"], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0
+    print(result.stdout)
     lines = result.stdout.splitlines()
-    assert len(lines) == 2
-    names = [re.fullmatch(r"(\w+) = (-?[0-9.]+)", line).groups() for line in lines]
+    assert len(lines) == 4
+
+    # Two figures, then the coverage in prose with no other name = value line
+    names = [re.fullmatch(r"(\w+) = (-?[0-9.]+)", line).groups() for line in lines[:2]]
     bound = design.rayleigh_bound(counts)
     assert [name for name, _ in names] == ["pass_bound_db", "image_bound_db"]
     for name, value in names:
         assert float(value) == pytest.approx(bound[name], abs=1e-4)
+    assert not any("=" in line for line in lines[2:])
+    assert "probability 0.995 at each frequency" in lines[3]
 
 
 def test_rayleigh_command_fails_without_coefficients(tmp_path):
