@@ -5,12 +5,10 @@ import re
 import sys
 from pathlib import Path
 
-from atrimscfilter.design import GRID, load_counts, noise_gains
-from atrimscfilter.netlist import SUMMERS
+from atrimscfilter.design import load_counts, noise_gains
 
-# Cell of the filter, its class in the noise deck, and its summer if it has one
+# Cell of the filter and its class in the noise deck
 CELL_CLASSES = {"R": "r", "H1": "h", "H2": "h", "H3": "h", "H4": "hs", "H5": "hs", "S0": "s0", "S1": "s1"}
-SUMMER_OF_CLASS = {"r": "summer_rec", "s0": "summer_s0", "s1": "summer_s1"}
 FIGURE = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
 
@@ -37,35 +35,23 @@ def read_cells(path):
         if not value >= 0 or value == float("inf"):
             raise NoiseError(f"{path}:{number}: {match.group(1)} = {value} is not a noise figure")
         figures[match.group(1)] = value
-    needed = [f"{name}_{part}" for name in sorted(set(CELL_CLASSES.values())) for part in ("sampled", "output")]
+    needed = [f"{name}_{part}" for name in sorted(set(CELL_CLASSES.values())) for part in ("sampled", "hold")]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise NoiseError(f"{path}: missing {', '.join(missing)}")
     return figures
 
 
-def feedback_factor(counts, summer):
-    """Cf over all the capacitance on the summer's virtual ground."""
-    inputs = sum(abs(counts.named()[coefficient]) for _, coefficient, _ in SUMMERS[summer]["branches"])
-    return GRID / (GRID + inputs)
-
-
-def cell_variances(figures, counts):
+def cell_variances(figures):
     """Noise power that each class adds to its output sample: frozen charge plus the hold slot."""
-    variances = {}
-    for name in sorted(set(CELL_CLASSES.values())):
-        hold = figures[f"{name}_output"] ** 2
-        if name in SUMMER_OF_CLASS:
-            # A summer holds with feedback factor beta: gain 1/beta^2 over a bandwidth beta times wider
-            hold /= feedback_factor(counts, SUMMER_OF_CLASS[name])
-        variances[name] = figures[f"{name}_sampled"] ** 2 + hold
-    return variances
+    return {name: figures[f"{name}_sampled"] ** 2 + figures[f"{name}_hold"] ** 2
+            for name in sorted(set(CELL_CLASSES.values()))}
 
 
 def output_noise(figures, counts, gains=None):
     """Rms output noise per 64 kS/s sample, and each cell's share of its power."""
     gains = gains or noise_gains(counts)
-    variances = cell_variances(figures, counts)
+    variances = cell_variances(figures)
 
     # A cell's noise enters once a frame, that is once every two output samples
     powers = {cell: gains[cell] * variances[kind] / 2 for cell, kind in CELL_CLASSES.items()}

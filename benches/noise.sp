@@ -11,9 +11,11 @@ atrimscfilter output noise estimate from .noise
 .include circuits/trim_dac.sp
 .include circuits/bias_lines.sp
 
-* ngspice has no periodic noise analysis, so each cell sits static in its sampling slot.
-* The noise frozen on its capacitors is read across them, and the output noise of the same
-* loop stands in for the hold slot (scaled by 1/beta for the summers in the post script).
+* ngspice has no periodic noise analysis, so each cell is simulated static in both of its slots.
+* The sampling copy gives the noise frozen on its capacitors at the end of the sampling slot, read
+* across them and referred to the output. The hold copy gives the output noise of the closed loop
+* that the next stage samples. The two are added as independent, an upper bound, because the part
+* that the offset storage cancels (flicker and the low-frequency OTA noise) is counted in both.
 
 * supply, common mode and the bias at mid code with the half unit on
 vdd vdd 0 {vdd}
@@ -23,7 +25,7 @@ xref praw vdd 0 bias
 xdac praw imaster 0 0 0 0 high high vdd 0 trim_dac
 xlines imaster vbr vbn vbp vcn vcp vdd 0 bias_lines
 
-* sampling-slot phase levels
+* phase levels
 vs s 0 {vdd}
 vsn sn 0 0
 vh hold 0 0
@@ -48,6 +50,60 @@ xloads0n s0n 0 cap_cmim w=26u l=26u
 xloads1p s1p 0 cap_cmim w=26u l=26u
 xloads1n s1n 0 cap_cmim w=26u l=26u
 
+* the same cells in their hold slot, inputs at vcm, outputs on the same loads
+xhh vcm vcm hhp hhn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 half_delay nt=5
+xhsh vcm vcm hshp hshn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 half_delay_small nt=3
+xloadhhp hhp 0 cap_cmim w=38u l=38u
+xloadhhn hhn 0 cap_cmim w=38u l=38u
+xloadhshp hshp 0 cap_cmim w=26u l=26u
+xloadhshn hshn 0 cap_cmim w=26u l=26u
+xrh vcm vcm vcm vcm vcm vcm rhp rhn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 summer_rec
+xs0h vcm vcm vcm vcm vcm vcm s0hp s0hn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 summer_s0
+xs1h vcm vcm vcm vcm vcm vcm s1hp s1hn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 summer_s1
+xloadrhp rhp 0 cap_cmim w=27u l=27u
+xloadrhn rhn 0 cap_cmim w=27u l=27u
+xloads0hp s0hp 0 cap_cmim w=26u l=26u
+xloads0hn s0hn 0 cap_cmim w=26u l=26u
+xloads1hp s1hp 0 cap_cmim w=26u l=26u
+xloads1hn s1hn 0 cap_cmim w=26u l=26u
+
+* noiseless DC paths for the operating point
+* The common-mode feedback node and the hold loops' virtual grounds are joined only through
+* capacitors, so the operating point would leave the outputs near 0.8 V. A behavioural servo holds
+* each output common mode at vcm through 100 MOhm, and 1 GOhm from each hold output to its virtual
+* ground stands in for the charge stored in the sampling slot. Gate leakage would shift either node
+* by volts through 1 TOhm, and 1 GOhm on Cf is open above 1 kHz, where the hold noise is counted.
+bcmh cmseth 0 v = v(vbn) + 10*((v(hp)+v(hn))/2 - v(vcm))
+rcmh cmseth xh.cmfb 1e8 noisy=0
+bcmhs cmseths 0 v = v(vbn) + 10*((v(hsp)+v(hsn))/2 - v(vcm))
+rcmhs cmseths xhs.cmfb 1e8 noisy=0
+bcmr cmsetr 0 v = v(vbn) + 10*((v(rp)+v(rn))/2 - v(vcm))
+rcmr cmsetr xr.cmfb 1e8 noisy=0
+bcms0 cmsets0 0 v = v(vbn) + 10*((v(s0p)+v(s0n))/2 - v(vcm))
+rcms0 cmsets0 xs0.cmfb 1e8 noisy=0
+bcms1 cmsets1 0 v = v(vbn) + 10*((v(s1p)+v(s1n))/2 - v(vcm))
+rcms1 cmsets1 xs1.cmfb 1e8 noisy=0
+bcmhh cmsethh 0 v = v(vbn) + 10*((v(hhp)+v(hhn))/2 - v(vcm))
+rcmhh cmsethh xhh.cmfb 1e8 noisy=0
+bcmhsh cmsethsh 0 v = v(vbn) + 10*((v(hshp)+v(hshn))/2 - v(vcm))
+rcmhsh cmsethsh xhsh.cmfb 1e8 noisy=0
+bcmrh cmsetrh 0 v = v(vbn) + 10*((v(rhp)+v(rhn))/2 - v(vcm))
+rcmrh cmsetrh xrh.cmfb 1e8 noisy=0
+bcms0h cmsets0h 0 v = v(vbn) + 10*((v(s0hp)+v(s0hn))/2 - v(vcm))
+rcms0h cmsets0h xs0h.cmfb 1e8 noisy=0
+bcms1h cmsets1h 0 v = v(vbn) + 10*((v(s1hp)+v(s1hn))/2 - v(vcm))
+rcms1h cmsets1h xs1h.cmfb 1e8 noisy=0
+rdcphh hhp xhh.vgn 1e9 noisy=0
+rdcnhh hhn xhh.vgp 1e9 noisy=0
+rdcphsh hshp xhsh.vgn 1e9 noisy=0
+rdcnhsh hshn xhsh.vgp 1e9 noisy=0
+rdcprh rhp xrh.vgn 1e9 noisy=0
+rdcnrh rhn xrh.vgp 1e9 noisy=0
+rdcps0h s0hp xs0h.vgn 1e9 noisy=0
+rdcns0h s0hn xs0h.vgp 1e9 noisy=0
+rdcps1h s1hp xs1h.vgn 1e9 noisy=0
+rdcns1h s1hn xs1h.vgp 1e9 noisy=0
+
 * charge frozen at the end of the sampling slot, referred to the cell output
 * Summer weights are the coefficient ratios Ci/Cf of the design; tests/test_noise.py checks them.
 bh nh 0 v = (v(xh.platep)-v(xh.vgn)) - (v(xh.platen)-v(xh.vgp))
@@ -63,58 +119,61 @@ bs1 ns1 0 v = (v(xs1.cfp)-v(xs1.vgn) + 0.55*(v(xs1.e10_p)-v(xs1.vgn)) + 0.8*(v(x
 op
 echo "noise: operating point done"
 
-* integrate each figure from 1 Hz to 1 GHz
+* integrate the sampled figures from 1 Hz and the hold figures from 1 kHz, to 1 GHz
+* Below 1 kHz the offset stored one slot earlier cancels the hold noise (4 sin^2(pi f T) passes under
+* 1% of its power), and a hold virtual ground floats for one slot only, so the random walk of its
+* leakage that .noise shows at low frequency never builds up.
 noise v(nh) vcm dec 10 1 1g
 let value = onoise_total
 set h_sampled = "$&value"
-noise v(hp,hn) vcm dec 10 1 1g
+noise v(hhp,hhn) vcm dec 10 1k 1g
 let value = onoise_total
-set h_output = "$&value"
+set h_hold = "$&value"
 noise v(nhs) vcm dec 10 1 1g
 let value = onoise_total
 set hs_sampled = "$&value"
-noise v(hsp,hsn) vcm dec 10 1 1g
+noise v(hshp,hshn) vcm dec 10 1k 1g
 let value = onoise_total
-set hs_output = "$&value"
+set hs_hold = "$&value"
 noise v(nr) vcm dec 10 1 1g
 let value = onoise_total
 set r_sampled = "$&value"
-noise v(rp,rn) vcm dec 10 1 1g
+noise v(rhp,rhn) vcm dec 10 1k 1g
 let value = onoise_total
-set r_output = "$&value"
+set r_hold = "$&value"
 noise v(ns0) vcm dec 10 1 1g
 let value = onoise_total
 set s0_sampled = "$&value"
-noise v(s0p,s0n) vcm dec 10 1 1g
+noise v(s0hp,s0hn) vcm dec 10 1k 1g
 let value = onoise_total
-set s0_output = "$&value"
+set s0_hold = "$&value"
 noise v(ns1) vcm dec 10 1 1g
 let value = onoise_total
 set s1_sampled = "$&value"
-noise v(s1p,s1n) vcm dec 10 1 1g
+noise v(s1hp,s1hn) vcm dec 10 1k 1g
 let value = onoise_total
-set s1_output = "$&value"
+set s1_hold = "$&value"
 
 * write the cells' figures for the post script
 echo "h_sampled = $h_sampled" > noise_cells.txt
-echo "h_output = $h_output" >> noise_cells.txt
+echo "h_hold = $h_hold" >> noise_cells.txt
 echo "hs_sampled = $hs_sampled" >> noise_cells.txt
-echo "hs_output = $hs_output" >> noise_cells.txt
+echo "hs_hold = $hs_hold" >> noise_cells.txt
 echo "r_sampled = $r_sampled" >> noise_cells.txt
-echo "r_output = $r_output" >> noise_cells.txt
+echo "r_hold = $r_hold" >> noise_cells.txt
 echo "s0_sampled = $s0_sampled" >> noise_cells.txt
-echo "s0_output = $s0_output" >> noise_cells.txt
+echo "s0_hold = $s0_hold" >> noise_cells.txt
 echo "s1_sampled = $s1_sampled" >> noise_cells.txt
-echo "s1_output = $s1_output" >> noise_cells.txt
+echo "s1_hold = $s1_hold" >> noise_cells.txt
 echo "h_sampled = $h_sampled"
-echo "h_output = $h_output"
+echo "h_hold = $h_hold"
 echo "hs_sampled = $hs_sampled"
-echo "hs_output = $hs_output"
+echo "hs_hold = $hs_hold"
 echo "r_sampled = $r_sampled"
-echo "r_output = $r_output"
+echo "r_hold = $r_hold"
 echo "s0_sampled = $s0_sampled"
-echo "s0_output = $s0_output"
+echo "s0_hold = $s0_hold"
 echo "s1_sampled = $s1_sampled"
-echo "s1_output = $s1_output"
+echo "s1_hold = $s1_hold"
 .endc
 .end

@@ -23,7 +23,7 @@ def write_cells(path, values):
 
 
 def uniform(value=100e-6):
-    return {f"{kind}_{part}": value for kind in CLASSES for part in ("sampled", "output")}
+    return {f"{kind}_{part}": value for kind in CLASSES for part in ("sampled", "hold")}
 
 
 def test_deck_weights_follow_the_design(counts):
@@ -43,18 +43,20 @@ def test_known_answer_with_unit_gains(tmp_path, counts):
     figures = noise.read_cells(write_cells(tmp_path / "cells.txt", uniform()))
     gains = dict.fromkeys(noise.CELL_CLASSES, 1.0)
     rms, shares = noise.output_noise(figures, counts, gains)
-    beta = noise.feedback_factor(counts, "summer_rec")
-    per_h = 2 * (100e-6) ** 2
-    per_summer = (100e-6) ** 2 * (1 + 1 / beta)
-    expected = ((5 * per_h + 3 * per_summer) / 2) ** 0.5
+    per_cell = 2 * (100e-6) ** 2
+    expected = (8 * per_cell / 2) ** 0.5
     assert rms == pytest.approx(expected, rel=1e-9)
     assert sum(shares.values()) == pytest.approx(100)
 
 
-def test_feedback_factor_of_the_summers(counts):
-    # 20 Cu of Cf against 29 Cu of inputs in every summer of this design
-    for summer in SUMMERS:
-        assert noise.feedback_factor(counts, summer) == pytest.approx(20 / 49)
+def test_hold_part_counts_in_full(tmp_path, counts):
+    # A summer's hold figure adds its own power, with no feedback-factor scaling
+    values = uniform(0.0)
+    values["r_hold"] = 300e-6
+    gains = dict.fromkeys(noise.CELL_CLASSES, 1.0)
+    rms, shares = noise.output_noise(noise.read_cells(write_cells(tmp_path / "cells.txt", values)), counts, gains)
+    assert rms == pytest.approx(300e-6 / 2 ** 0.5, rel=1e-9)
+    assert shares["R"] == pytest.approx(100)
 
 
 def test_largest_share_in_both_orders(tmp_path, counts):
@@ -69,8 +71,8 @@ def test_largest_share_in_both_orders(tmp_path, counts):
 
 def test_missing_figure_fails(tmp_path):
     values = uniform()
-    del values["s1_output"]
-    with pytest.raises(noise.NoiseError, match="s1_output"):
+    del values["s1_hold"]
+    with pytest.raises(noise.NoiseError, match="s1_hold"):
         noise.read_cells(write_cells(tmp_path / "cells.txt", values))
 
 
