@@ -40,7 +40,9 @@ vsb sb 0 pulse(0 {vdd} {slot+gap} {edge} {edge} {slot-2*gap-2*edge} {2*slot})
 vsbn sbn 0 pulse({vdd} 0 {slot+gap} {edge} {edge} {slot-2*gap-2*edge} {2*slot})
 
 * input: ten frames at vcm, the last of which gives the offset, then steps of +step, -step, +step
-* It changes in slot B, as the stage before does, and reaches the cell through 10 kOhm.
+* It changes in slot B, as the stage before does, and reaches the cell through 10 kOhm. The last
+* step stays to the end of the run, ten hold slots in all, so that the output common mode settles
+* at the largest swing.
 .param f=2*slot
 vinp srcp 0 pwl(0 {vdd/2} {9*f+1.5*slot} {vdd/2} {9*f+1.5*slot+50n} {vdd/2+step}
 + {10*f+1.5*slot} {vdd/2+step} {10*f+1.5*slot+50n} {vdd/2-step}
@@ -69,7 +71,7 @@ xloadn vcm loadn cap_cmim w={7u*sqrt(load_units)} l={7u*sqrt(load_units)}
 .save v(outp) v(outn) v(inp) v(inn) v(vcm) v(vbn) v(xdut.cmfb) v(xdut.vgp) v(xdut.vgn) i(vdd)
 
 .control
-tran 2n 406.25u 0 20n
+tran 2n 687.5u 0 20n
 
 * offset at the end of the hold slot with the input at vcm
 let vod = v(outp) - v(outn)
@@ -105,6 +107,11 @@ meas tran w2 find vod at=12*31.25u-1.02u
 meas tran w3 find vod at=13*31.25u-1.02u
 let tail_pct = 100*max(abs(v1 - w1), max(abs(v2 - w2), abs(v3 - w3)))/(2*0.21)
 
-print offset_mv cm_err_mv droop_uv settle_err_pct tail_pct slew_pct sr_v_per_us
+* output common mode after ten hold slots at the largest swing, and its shift from the value at vcm
+meas tran cm_swing_v find vocm at=22*31.25u-20n
+let cm_swing_mv = cm_swing_v*1e3
+let cm_shift_mv = abs(cm_swing_v - cm_err_v)*1e3
+
+print offset_mv cm_err_mv droop_uv settle_err_pct tail_pct slew_pct sr_v_per_us cm_swing_mv cm_shift_mv
 .endc
 .end

@@ -11,14 +11,20 @@ xrefp toprp botrp cap_cmim w=6u l=6u                                            
 xrefn toprn botrn cap_cmim w=6u l=6u                                                         $ matches xrefp
 
 * refresh in phase r
-xvcmp botrp rn vcm vdd sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ PMOS, L 0.3u: lower threshold than 0.13u, so it conducts near vcm at slow
+xvcmp botrp rn vcm vdd sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ L 0.3u: lower threshold than 0.13u, so it conducts near vcm at slow
+xvcmpn botrp r vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ minimum NMOS beside it: its opposite channel charge cancels part of the PMOS's on the floating plate
 xvcmn botrn rn vcm vdd sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u          $ matches xvcmp
+xvcmnn botrn r vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u     $ matches xvcmpn
 xvbnp toprp r vbn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ minimum NMOS: vbn is low, so it conducts at every corner
 xvbnn toprn r vbn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u      $ matches xvbnp
 
 * join the sense capacitors in phase h
-xoutp botrp hn outp vdd sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u         $ as xvcmp; Ron times 55 fF stays under 0.1 us over the output range at slow
+* Join through a complementary pair, because the PMOS alone reaches 31 MOhm at 0.44 V at slow and
+* the common-mode refresh stops on the low side of a large swing.
+xoutp botrp hn outp vdd sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u         $ as xvcmp; carries the upper half of the output range
+xoutpn botrp h outp vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum NMOS for the least channel charge and output load; with xoutp under 0.4 MOhm from 0.3 to 0.8 V at slow, 22 ns on 55 fF
 xoutn botrn hn outn vdd sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u         $ matches xoutp
+xoutnn botrn h outn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ matches xoutpn
 xcmfbp toprp h cmfb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as xvbnp
 xcmfbn toprn h cmfb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ matches xcmfbp
 
