@@ -55,12 +55,9 @@ shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 * The core current is v(ns) over the reference's resistor string, so ns settles as the current does.
 save xfast.xref.ns xref_slow.ns vfast#branch vslow#branch
 
-* Relax the tolerances once the slow supply is past the kit latch's bifurcation near 0.3 V.
-stop when time > 0.4m
+* Keep the tight tolerances for the whole run: the kit latch's bifurcation near 0.3 V of the slow
+* supply needs them, and ngspice keeps a running transient's tolerances through stop and resume.
 tran 2u 1.15m
-delete all
-option reltol=1e-3 abstol=1e-12 chgtol=1e-14
-resume
 
 * last time outside 2 % of the final value, for the core current (v(ns) over the resistor string)
 * and for the supply current of every OTA and line, from the end of each ramp

@@ -43,18 +43,16 @@ xdut inp inn outp outn vcm vref clk rst_n frame cal_done code0 code1 code2 code3
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-* tight tolerances carry the latches through the supply ramp; the run relaxes them at 8 us
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7
+* trapezoidal steps at tight tolerances for the whole run
+* Gear took a third more iterations for the same figures. At reltol 1e-3 the 2 kHz THD read -24 dB
+* at tt and three of six runs stopped with a time step too small.
+.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7
 .control
 * link the compiled search into the run folder, where ivlng looks for it
 shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 
 save v(vdd) v(xinp) v(xinn) v(outp) v(outn) v(cal_done) i(vdd)
-stop when time > 8u
 tran 500n 0.85m
-delete all
-option reltol=1e-3 abstol=1e-12 chgtol=1e-14
-resume
 meas tran vsup find v(vdd) at=9u
 let half = vsup/2
 meas tran t_done when v(cal_done)=half rise=1
