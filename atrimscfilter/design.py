@@ -21,6 +21,10 @@ PASS_GAIN = 2.0
 RIPPLE_TARGET_DB = 0.1
 ATTENUATION_TARGET_DB = 45.0
 GRID = 20
+
+# The summers carry most of the output noise, so their unit has 1.5 times the area of the 7u unit
+# of the half-delay cells, and their tails grow with it.
+UNIT = "cap_cmim w=8.6u l=8.6u"
 INPUT_PEAK = 0.3
 STATE_PEAK = 0.42
 RATIO_SIGMA = 1e-3
@@ -400,7 +404,7 @@ def design_record(prototype, counts):
     return {
         "generated_by": COMMAND,
         "note": "generated file; edit the design code and run the command again",
-        "grid": {"feedback_units": GRID, "unit_capacitor": "cap_cmim w=7u l=7u"},
+        "grid": {"feedback_units": GRID, "unit_capacitor": UNIT},
         "counts": {"b": counts.b, "c1": counts.c1, "c2": counts.c2,
                    "e0": list(counts.e0), "e1": list(counts.e1)},
         "coefficients": {name: count / GRID for name, count in named.items()},

@@ -2,23 +2,23 @@
 
 from pathlib import Path
 
-from .design import COMMAND, GRID
+from .design import COMMAND, GRID, UNIT
 
 SWITCH = "tgate wn=0.3u wp=0.6u l=0.3u"
 SUMMERS = {
     "summer_rec": {
         "title": "Recursion summer R",
-        "tail": 6,
+        "tail": 7,
         "branches": (("i0", "b", 1), ("i1", "c1", -1), ("i2", "c2", -1)),
     },
     "summer_s0": {
         "title": "Output summer S0",
-        "tail": 6,
+        "tail": 7,
         "branches": (("i0", "e00", 1), ("i1", "e01", 1), ("i2", "e02", 1)),
     },
     "summer_s1": {
         "title": "Output summer S1",
-        "tail": 6,
+        "tail": 7,
         "branches": (("i0", "e10", 1), ("i1", "e11", 1), ("i2", "e12", 1)),
     },
 }
@@ -34,8 +34,8 @@ def branch_lines(port, name, count, sign, side):
     for unit in range(1, abs(count) + 1):
         comment = (f"{abs(count)} Cu, coefficient {sign * count}/{GRID}; top plate on the virtual ground"
                    if unit == 1 else "repeated unit")
-        device = f"x{name}{side}u{unit} {ground} {plate} cap_cmim w=7u l=7u"
-        lines.append(f"{device:<40}$ {comment}")
+        device = f"x{name}{side}u{unit} {ground} {plate} {UNIT}"
+        lines.append(f"{device:<44}$ {comment}")
     lines += [
         f"{f'xin{name}{side} {source} {plate} s sn vdd vss {SWITCH}':<66}$ samples the input; Ron*C under 1% of a slot at slow",
         f"{f'xcm{name}{side} {plate} vcm h hn vdd vss {SWITCH}':<66}$ returns the bottom plate to vcm in the transfer slot",
@@ -49,8 +49,8 @@ def side_lines(config, counts, side):
     lines = [f"* feedback capacitor and reset, side {side}"]
     for unit in range(1, GRID + 1):
         comment = "Cf = 20 Cu, the coefficient grid" if unit == 1 else "repeated unit"
-        device = f"xcf{side}{unit} {ground} cf{side} cap_cmim w=7u l=7u"
-        lines.append(f"{device:<40}$ {comment}")
+        device = f"xcf{side}{unit} {ground} cf{side} {UNIT}"
+        lines.append(f"{device:<44}$ {comment}")
     lines += [
         f"{f'xcfout{side} cf{side} {out} h hn vdd vss {SWITCH}':<66}$ closes the loop through Cf in the transfer slot",
         f"{f'xcfcm{side} cf{side} vcm s sn vdd vss {SWITCH}':<66}$ parks Cf at vcm while the OTA stores its offset",
@@ -80,7 +80,7 @@ def summer_text(name, counts):
         "",
         "* amplifier and common-mode feedback",
         f"xota vgp vgn outp outn cmfb vbn vbp vcn vcp vdd vss ota nt={config['tail']}"
-        "     $ tail of 6 Iu for the 49 Cu of the summer",
+        f"     $ tail of {config['tail']} Iu for the 49 Cu of the summer",
         "xcmfb outp outn cmfb vcm vbn s sn h hn vdd vss sc_cmfb",
         "",
     ]

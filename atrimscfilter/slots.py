@@ -16,7 +16,6 @@ SLOT_NAMES = "AB"
 # The early phases open a few ns before their slot ends, which is the same slot at this level.
 PHASE_SLOT = {"sa": 0, "sae": 0, "san": 1, "saen": 1, "sb": 1, "sbe": 1, "sbn": 0, "sben": 0,
               "ma": 0, "man": 1, "mb": 1, "mbn": 0}
-UNIT_SIZE = {"w": "7u", "l": "7u"}
 REFERENCE = "vcm"
 
 # The common-mode loop moves both outputs together, so it has no place in the differential table
@@ -194,7 +193,7 @@ def flatten(instance, definition, leaves):
     def net(name):
         return outer.get(name, f"{instance.name}.{name}")
 
-    switches, arrays, amplifiers = [], {}, []
+    switches, arrays, amplifiers, unit = [], {}, [], None
     for element in definition.instances:
         if element.model in COMMON_MODE_MODELS:
             continue
@@ -204,8 +203,10 @@ def flatten(instance, definition, leaves):
         if element.model == "tgate":
             switches.append((pins["a"], pins["b"], switch_slot(pins, f"{where} {element.name}")))
         elif element.model == "cap_cmim":
-            size = {key: element.params.get(key) for key in UNIT_SIZE}
-            if size != UNIT_SIZE:
+            # Every capacitor of a cell is one unit, whatever the cell's unit size
+            size = (element.params.get("w"), element.params.get("l"))
+            unit = unit or size
+            if None in size or size != unit:
                 raise NetlistError(f"{where}: {element.name} is not a unit capacitor ({size})")
             plates = tuple(sorted((pins["plus"], pins["minus"])))
             arrays[plates] = arrays.get(plates, 0) + 1

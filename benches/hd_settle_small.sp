@@ -5,8 +5,8 @@
 .param bias_scale=0.94
 .param step=0.21
 * The measures in the control section take the step as 0.21 V.
-* class size: nt = 3 on 25 Cu
-.param cell_nt=3
+* class size: nt = 4 on 25 Cu, the largest load of H4 (18 Cu with the summers at 8.6u) plus a third
+.param cell_nt=4
 
 * timing
 .param slot=15.625u

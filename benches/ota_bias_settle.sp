@@ -29,14 +29,14 @@ vsrc srcd 0 {vdd/2}
 xota vcm vcm vcm vcm cmfb vbn vbp vcn vcp vdd 0 ota nt={nt}
 ecmfb cmfb 0 vbn 0 1
 .ends load
-xr vdd vcm vbn vbp vcn vcp load nt=6
-xs0 vdd vcm vbn vbp vcn vcp load nt=6
-xs1 vdd vcm vbn vbp vcn vcp load nt=6
-xh1 vdd vcm vbn vbp vcn vcp load nt=5
-xh2 vdd vcm vbn vbp vcn vcp load nt=5
-xh3 vdd vcm vbn vbp vcn vcp load nt=5
-xh4 vdd vcm vbn vbp vcn vcp load nt=3
-xh5 vdd vcm vbn vbp vcn vcp load nt=3
+xr vdd vcm vbn vbp vcn vcp load nt=7
+xs0 vdd vcm vbn vbp vcn vcp load nt=7
+xs1 vdd vcm vbn vbp vcn vcp load nt=7
+xh1 vdd vcm vbn vbp vcn vcp load nt=7
+xh2 vdd vcm vbn vbp vcn vcp load nt=7
+xh3 vdd vcm vbn vbp vcn vcp load nt=7
+xh4 vdd vcm vbn vbp vcn vcp load nt=4
+xh5 vdd vcm vbn vbp vcn vcp load nt=4
 
 .option method=gear reltol=1e-4
 .save v(vbr) v(vbn) v(vbp) v(vcn) v(vcp) i(vramp) i(vtail) i(vsrc)

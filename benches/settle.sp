@@ -1,12 +1,11 @@
 * Half-delay settling with its real load
 
 * loads and bias, per side
-.param load_units=40
+.param load_units=52
 .param bias_scale=0.94
 .param step=0.21
 * The measures in the control section take the step as 0.21 V.
-* class size: at nt = 5 slewing ends near 36% of the slot on 40 Cu, at nt = 4 near 46%
-.param cell_nt=5
+* load: the largest H output load, 39 Cu of 7u units with the summers at 8.6u, plus a third
 
 * timing
 .param slot=15.625u
@@ -54,7 +53,7 @@ rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
 * cell under test
-xdut inp inn outp outn vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd 0 half_delay nt={cell_nt}
+xdut inp inn outp outn vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd 0 half_delay
 
 * next cells' sampling capacitors: joined to the output in slot B, reset to vcm in slot A
 xloadswp outp loadp sb sbn vdd 0 tgate wn=1u wp=2u l=0.3u

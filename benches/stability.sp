@@ -1,16 +1,17 @@
 * OTA loop stability in reset and hold
 
-* loads, in unit capacitors per side
+* loads, in unit capacitors per side (7u, and the summers' own 8.6u unit)
 .param hd_ci=12
-.param hd_load=40
+.param hd_load=52
 .param small_ci=6
 .param small_load=25
 .param sum_cf=20
+.param sum_unit=8.6u
 .param sum_cin=40
 .param sum_out=1p
-.param hd_nt=5
-.param small_nt=3
-.param sum_nt=6
+.param hd_nt=7
+.param small_nt=4
+.param sum_nt=7
 
 .include circuits/tgate.sp
 .include circuits/ota.sp
@@ -67,7 +68,7 @@ xloadn vcm loadn cap_cmim w={7u*sqrt(load)} l={7u*sqrt(load)}
 
 * summer (R, S0, S1) in one phase: Cf from the virtual ground to the output, the input arrays
 * to driven nodes, the output multiplexer and 1 pF in hold
-.subckt sum_loop vgp_a vgn_a gp_b gn_b cmfb_a cmfb_b outp outn vbn vcm vdd vss params: nt=6 cf=20 cin=40 cout=1p reset=1
+.subckt sum_loop vgp_a vgn_a gp_b gn_b cmfb_a cmfb_b outp outn vbn vcm vdd vss params: nt=6 cf=20 cin=40 cout=1p reset=1 unit=8.6u
 .param s={reset*vdd} sn={(1-reset)*vdd} h={(1-reset)*vdd} hn={reset*vdd}
 imaster imaster vss {iu}
 xbias imaster vbr vbn vbp vcn vcp vdd vss bias_lines
@@ -77,10 +78,10 @@ vh h vss {h}
 vhn hn vss {hn}
 xota gp_b gn_b outp outn cmfb_b vbn vbp vcn vcp vdd vss ota nt={nt}
 xcmfb outp outn cmfb_a vcm vbn s sn h hn vdd vss sc_cmfb
-xcfp vgn_a outp cap_cmim w={7u*sqrt(cf)} l={7u*sqrt(cf)}
-xcfn vgp_a outn cap_cmim w={7u*sqrt(cf)} l={7u*sqrt(cf)}
-xcinp vgn_a inp cap_cmim w={7u*sqrt(cin)} l={7u*sqrt(cin)}
-xcinn vgp_a inn cap_cmim w={7u*sqrt(cin)} l={7u*sqrt(cin)}
+xcfp vgn_a outp cap_cmim w={unit*sqrt(cf)} l={unit*sqrt(cf)}
+xcfn vgp_a outn cap_cmim w={unit*sqrt(cf)} l={unit*sqrt(cf)}
+xcinp vgn_a inp cap_cmim w={unit*sqrt(cin)} l={unit*sqrt(cin)}
+xcinn vgp_a inn cap_cmim w={unit*sqrt(cin)} l={unit*sqrt(cin)}
 xinp vcm inp vdd vss vdd vss tgate wn=1u wp=2u l=0.3u
 xinn vcm inn vdd vss vdd vss tgate wn=1u wp=2u l=0.3u
 xresetoutp outp midp s sn vdd vss tgate wn=0.3u wp=0.6u l=0.3u
@@ -106,8 +107,8 @@ xhdr vgp_a1 vgn_a1 gp_b1 gn_b1 cmfb_a1 cmfb_b1 outp1 outn1 vbn1 vcm vdd 0 hd_loo
 xhdh vgp_a2 vgn_a2 gp_b2 gn_b2 cmfb_a2 cmfb_b2 outp2 outn2 vbn2 vcm vdd 0 hd_loop nt={hd_nt} ci={hd_ci} load={hd_load} reset=0
 xsmr vgp_a3 vgn_a3 gp_b3 gn_b3 cmfb_a3 cmfb_b3 outp3 outn3 vbn3 vcm vdd 0 hd_loop nt={small_nt} ci={small_ci} load={small_load} reset=1
 xsmh vgp_a4 vgn_a4 gp_b4 gn_b4 cmfb_a4 cmfb_b4 outp4 outn4 vbn4 vcm vdd 0 hd_loop nt={small_nt} ci={small_ci} load={small_load} reset=0
-xsur vgp_a5 vgn_a5 gp_b5 gn_b5 cmfb_a5 cmfb_b5 outp5 outn5 vbn5 vcm vdd 0 sum_loop nt={sum_nt} cf={sum_cf} cin={sum_cin} cout={sum_out} reset=1
-xsuh vgp_a6 vgn_a6 gp_b6 gn_b6 cmfb_a6 cmfb_b6 outp6 outn6 vbn6 vcm vdd 0 sum_loop nt={sum_nt} cf={sum_cf} cin={sum_cin} cout={sum_out} reset=0
+xsur vgp_a5 vgn_a5 gp_b5 gn_b5 cmfb_a5 cmfb_b5 outp5 outn5 vbn5 vcm vdd 0 sum_loop nt={sum_nt} cf={sum_cf} cin={sum_cin} cout={sum_out} reset=1 unit={sum_unit}
+xsuh vgp_a6 vgn_a6 gp_b6 gn_b6 cmfb_a6 cmfb_b6 outp6 outn6 vbn6 vcm vdd 0 sum_loop nt={sum_nt} cf={sum_cf} cin={sum_cin} cout={sum_out} reset=0 unit={sum_unit}
 
 * break sources and DC helpers for each loop
 .subckt breaks vgp_a vgn_a gp_b gn_b cmfb_a cmfb_b outp outn vbn vcm vss params: hold=0

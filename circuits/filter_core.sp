@@ -7,11 +7,11 @@
 xr inp inn h1p h1n h3p h3n rp rn vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd vss summer_rec
 
 * delay line, alternating slots
-xh1 rp rn h1p h1n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss half_delay nt=5
-xh2 h1p h1n h2p h2n vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd vss half_delay nt=5
-xh3 h2p h2n h3p h3n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss half_delay nt=5
-xh4 h3p h3n h4p h4n vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd vss half_delay_small nt=3
-xh5 h4p h4n h5p h5n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss half_delay_small nt=3
+xh1 rp rn h1p h1n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss half_delay
+xh2 h1p h1n h2p h2n vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd vss half_delay
+xh3 h2p h2n h3p h3n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss half_delay
+xh4 h3p h3n h4p h4n vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd vss half_delay_small nt=4
+xh5 h4p h4n h5p h5n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss half_delay_small nt=4
 
 * output phases: S0 samples R, H2, H4 in slot B; S1 samples H1, H3, H5 in slot A
 xs0 rp rn h2p h2n h4p h4n s0p s0n vcm sb sbn sbe sben sa san vbn vbp vcn vcp vdd vss summer_s0

@@ -166,11 +166,11 @@ def test_summer_arrays_match_the_design(counts):
         for _, coefficient, _ in SUMMERS[name]["branches"]:
             count = counts.named()[coefficient]
             for side in "pn":
-                units = re.findall(rf"^x{coefficient}{side}u\d+ \S+ {coefficient}_{side} cap_cmim w=7u l=7u",
+                units = re.findall(rf"^x{coefficient}{side}u\d+ \S+ {coefficient}_{side} cap_cmim w=8.6u l=8.6u",
                                    text, re.M)
                 assert len(units) == abs(count)
         for side in "pn":
-            assert len(re.findall(rf"^xcf{side}\d+ \S+ cf{side} cap_cmim w=7u l=7u", text, re.M)) == design.GRID
+            assert len(re.findall(rf"^xcf{side}\d+ \S+ cf{side} cap_cmim w=8.6u l=8.6u", text, re.M)) == design.GRID
 
 
 def test_summer_signs_follow_the_coefficients(counts):

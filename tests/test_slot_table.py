@@ -86,7 +86,7 @@ UNREADABLE = {
     "switch with a missing net": ("summer_s0", [(r"^xine00p i0p e00_p s sn vdd vss", "xine00p i0p e00_p s sn vdd")]),
     "unsupported element": ("half_delay", [(r"^(\.ends half_delay)$", r"rleak vgp vgn 1g\n\1")]),
     "no .ends": ("summer_s1", [(r"^\.ends summer_s1", "")]),
-    "capacitor off the unit": ("summer_rec", [(r"^(xc2pu1 \S+ \S+ cap_cmim) w=7u", r"\1 w=8u")]),
+    "capacitor off the unit": ("summer_rec", [(r"^(xc2pu1 \S+ \S+ cap_cmim) w=8.6u", r"\1 w=8u")]),
     "switch gated by a supply": ("half_delay_small", [(r"^(xflipp platep outp) h hn", r"\1 vdd vss")]),
 }
 
