@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each row gives the
 failing case they showed, its severity, the fix now in the design, and the test or run that covers
 it. A second review of the plan added cases S1 to S3. A review of the first landing added cases L1
-to L9, of which L1 and L2 are entered below and the others are still open design work. "Pending"
+to L9. "Pending"
 in the last column means that the covering bench is listed in ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -121,12 +121,62 @@ in the last column means that the covering bench is listed in ``signoff/pending`
      - The noise bench gave the H cell's negative output the net of the hold-level source, so that
        cell sat railed and the estimate read 614 uVrms.
      - serious
-     - The phase levels have nets of their own; the estimate is 437 uVrms at 27 C and 480 uVrms at
-       125 C, still over 400.
-     - ``noise`` bench (pending: over the limit)
+     - The phase levels have nets of their own, every output common mode is held at vcm, and each
+       cell is simulated in both of its slots. With lower-noise folding sources and the summers on
+       a 1.5 times larger unit the estimate is 325 uVrms at 27 C and 385 uVrms at 125 C.
+     - ``noise`` bench
    * - L2
      - CI used about 272 core-minutes, over the 120-minute limit on a 2-core machine.
      - serious
-     - Shorter search and windows (see R10); a core-minute ledger with a 200 core-minute budget and
-       no run over 25 minutes.
+     - Shorter search and windows (see R10), and trapezoidal integration in the whole-circuit
+       benches; a core-minute ledger with a 200 core-minute budget and no run over 25 minutes.
      - ledger printed by ``.ci/run`` and recorded in the README
+   * - L3
+     - The CMFB join switches are PMOS only; at slow the common-mode refresh stops once an output
+       swings 0.14 V low, and a half-delay cell held at 0.15 V per side settled 11.5 mV low.
+     - serious
+     - Complementary join and refresh switches. The output common mode shifts 3.5 mV at the largest
+       swing at slow with the old OTA and 5.3 mV with the new folding sources (design notes,
+       failure 43).
+     - ``settle`` bench, row ``hd_cm_swing`` (pending at slow)
+   * - L4
+     - The OTA tail cascode has 20 mV of Vds against a Vdsat of 109 mV at slow, so the tail is
+       unscreened and carries 1.5% less.
+     - moderate
+     - Not fixed: the tail node sits below vbn at slow, so no cascode with its source at vbn can
+       saturate, and a lower level costs 4.5% of tail current (design notes, failure 45). The 1.5%
+       goes into the bias budget.
+     - ``cal`` bench, row ``bias_trim`` (pending)
+   * - L5
+     - The ramp copy runs at 0.76 to 1.1 V of Vsd against the master diode's 0.26 V, so every OTA
+       line ends low at fast.
+     - moderate
+     - A cascoded copy was built and measured (copy over master 1.0067 at fast) but not adopted,
+       because it moved the worst bias error to 6.9% at slow (design notes, failure 44).
+     - ``cal`` bench, rows ``ramp_charge`` and ``bias_trim`` (pending)
+   * - L6
+     - The ramp node's parasitic capacitance adds 0.3 to 1.1% to C_cal.
+     - moderate
+     - Most of the excess at fast is drain-edge leakage into the ramp, not capacitance. Open with L5.
+     - ``cal`` bench, row ``ramp_charge`` (pending)
+   * - L7
+     - The output common mode at fast sits about 30 mV under vcm.
+     - minor
+     - Cause found, not fixed: at 125 C the sinks need cmfb about 5 mV below vbn, and 1.45 pF of
+       sink gate against 220 fF of sense and refresh capacitance scales that 7.7 times at the
+       output (settle bench, fast: 26 mV low).
+     - ``settle`` bench, ``cm_err_mv``
+   * - L8
+     - The Rayleigh bound's coverage was not stated, and a factor of 2 in its sigma passed every test.
+     - moderate
+     - The bench states the coverage; a 20,000-trial Monte Carlo with the ratio sigma as a literal
+       checks the fraction of trials beyond each bound (0.02% to 0.5%).
+     - ``tests/test_rayleigh.py``
+   * - L9
+     - No test checked the netlists' structure, so a summer on the wrong slot or crossed S0 and S1
+       branches would pass.
+     - serious
+     - A test reads filter_core and the three summers into the slot table, on both sides of every
+       branch, and compares its impulse response with the designed H(z); wiring faults built in
+       memory must fail it.
+     - ``tests/test_slot_table.py``

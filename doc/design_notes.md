@@ -6,9 +6,34 @@ from the schematic unless they say otherwise.
 
 ## Decisions
 
-**Tails.** H1 to H3 run at 5 Iu instead of 4 Iu. At 4 Iu an H cell slewed for 46% of the slot on
-40 Cu at tt, against the 35% budget; at 5 Iu it takes 36.6% (settle bench, tt, bias 6% low), still
-slightly over, and the OTAs draw 78 Iu in all. R, S0 and S1 stay at 6 Iu, H4 and H5 at 3 Iu.
+**Tails.** H1 to H3 run at 7 Iu, H4 and H5 at 4 Iu, and R, S0 and S1 at 7 Iu, so that the OTAs
+draw 100 Iu in all. The H1 to H3 class drives 39 Cu of 7u units once the summers have their larger
+unit, and its bench loads it with 52 Cu (a third more, as before). On that load it slews for 39% of
+the slot at 6 Iu and for 33.4 to 33.5% at 7 Iu (settle bench, slow and tt, bias 6% low). H4 and H5
+slew for 28.7 to 29.6% at 4 Iu (hd_settle_small bench), against 38 to 39.5% at 3 Iu.
+
+**Noise.** The output noise is an estimate from .noise, with every cell simulated static in both of
+its slots (noise bench). The folding sources of the OTA are long, narrow fingers in strong
+inversion (0.3u/15u, gm/I near 8.6 /V at tt instead of 19 /V), which lowers the OTA's noise factor at
+the same current, and the summers use a unit capacitor of 8.6u by 8.6u, 1.5 times the area of the
+half-delay cells' 7u unit, since they carry most of the output noise. The estimate is 324.9 uVrms at
+27 C and 385.4 uVrms at 125 C (noise bench, tt, schematic). The budget, cell by cell:
+
+| cell | capacitors per side | tail | supply current | noise share, 27 C / 125 C | slewing, share of the slot |
+|---|---|---|---|---|---|
+| R | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 25.5 / 25.1% | not measured |
+| H1 | Ci 12 units of 7u | 7 Iu | 14 Iu | 12.8 / 13.1% | 33.5% (settle) |
+| H2 | Ci 12 units of 7u | 7 Iu | 14 Iu | 14.3 / 14.7% | 33.5% (settle) |
+| H3 | Ci 12 units of 7u | 7 Iu | 14 Iu | 7.1 / 7.3% | 33.5% (settle) |
+| H4 | Ci 6 units of 7u | 4 Iu | 8 Iu | 3.0 / 3.2% | 29.6% (hd_settle_small) |
+| H5 | Ci 6 units of 7u | 4 Iu | 8 Iu | 0.2 / 0.2% | 29.6% (hd_settle_small) |
+| S0 | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 18.6 / 18.2% | not measured |
+| S1 | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 18.6 / 18.2% | not measured |
+
+Each OTA takes 14% of the OTAs' 100 Iu (8% for H4 and H5), and the bias lines, the reference and
+the calibration take the rest of the supply power. The slewing figures are the worst of tt and
+slow with the bias 6% low. The summers have no settling bench of their own yet, and their settling
+is judged by the whole-circuit rows.
 
 **Half-unit cell.** The half-unit cell of the trim DAC is off in every calibration window and on once
 the code is frozen. The search keeps the largest code whose current stays below the target, and the
@@ -32,6 +57,15 @@ units on Cf = 20 Cu: 0.056 dB of ripple and 46.8 dB of attenuation, with a 5-sig
 0.085 dB and 44.4 dB. The swing rule over the whole 0 to 32 kHz input band holds b at 1.0, and so the
 noise power gains (R 1.46, H1 1.44, H2 1.61, H3 0.80, H4 0.17, H5 0.01, S0 and S1 1.0) are higher than
 the plan's, which came from a 1/10 grid fit.
+
+**Rayleigh bound.** The bound follows "Analog CMOS interpolator filters with optimum pole-zero
+allocation (2007), section 1.5": |H| plus or minus 5 standard deviations of the Rayleigh-distributed |dH|,
+for an independent 0.1% error on every coefficient ratio. At each frequency the deviation stays
+inside it with probability 0.995 (its eq. 1.47), not the 0.9999994 of a Gaussian 5 sigma, and over a
+whole band the worst frequency passes the bound less often. In a 20,000-trial Monte Carlo with seed
+1, 0.225% of trials exceed the 0.0849 dB passband bound and 0.075% fall under the 44.418 dB image
+bound. tests/test_rayleigh.py requires between 0.02% and 0.5% of trials beyond each bound, so a
+ratio sigma or a sigma count off by a factor of two fails it.
 
 **Clock generator delays.** The non-overlap and early-phase delays are an inverter slewing into a MIM
 capacitor, in two taps per phase, instead of chains of kit delay cells. See failure 4.
@@ -58,7 +92,7 @@ unknowns or a badly conditioned set of frequencies.
 |---|---|
 | imaster | the trim DAC sinks the master current (1 Iu = C_cal vref / T, 48 nA) out of it |
 | vbr | PMOS gate line of the ramp copy, 1 Iu per 2u/10u finger, lightly loaded |
-| vbn, vbp | NMOS (1 Iu per 2u/20u finger) and PMOS (1 Iu per 2u/10u finger) mirror lines of the OTAs |
+| vbn, vbp | NMOS (1 Iu per 2u/20u finger) and PMOS (1 Iu per 0.3u/15u finger) mirror lines of the OTAs |
 | vcn, vcp | cascode gates of the OTA tails and of the PMOS cascodes |
 | sa, sb (and n) | slot A and slot B phases, non-overlapping |
 | sae, sbe (and n) | early phases for the virtual-ground switches |
@@ -191,3 +225,48 @@ unknowns or a badly conditioned set of frequencies.
     step too small (trouble at vcm), in a clean-clone CI run, and saved only 3% of the time steps. The
     benches keep the 0.5 us print step.
 
+38. **The noise bench's operating point had every output near 0.8 V.** The common-mode feedback node
+    and, in the hold slot, the virtual grounds are joined only through capacitors, so .op left them
+    where gmin put them, and the summers' hold noise was taken from the sampling loop scaled by
+    1/beta. The bench now holds each output common mode at vcm through a noiseless behavioural servo
+    and 100 MOhm, and simulates a second copy of every cell in its hold slot with 1 GOhm from each
+    output to its virtual ground. Through 1 TOhm, gate leakage moved those nodes by volts (outputs
+    at 0.22 V). The hold figures are integrated from 1 kHz: below it .noise shows the random walk of
+    the floating virtual ground's leakage (2 mV at 125 C), which a slot of 15.6 us never builds up,
+    and the offset stored one slot earlier cancels the rest. With the old OTA the estimate became 404
+    and 477 uVrms (27 C and 125 C).
+39. **Larger summer capacitors alone gave little.** With the old OTA, summers on a unit 1.5 times
+    larger lowered the estimate at 125 C from 477 to 430 uVrms, and twice as large to 403 uVrms,
+    because a summer's hold noise is set by its OTA's noise factor, its feedback factor and the next
+    stage's load, and only its sampled noise falls with its own capacitors.
+40. **OTA noise at the same current (attempts).** Folding sources of 0.5u/30u to 0.5u/40u reached
+    389 to 394 uVrms at 27 C (old noise bench) but slewed 0.15 to 0.4 points slower, and at 125 C
+    their gate current took about 11% of a 1 Iu vbp line. Shorter sources (0.3u/12u) slewed slower
+    from channel-length modulation. A vcp replica equal to the source unit left 25 mV of source
+    margin and slowed the slew. Wider or longer input pairs either slowed the slew at slow or made
+    the small cell's last microsecond worse at fast. Sink tops at 5u per finger tripled the gain
+    error. The design keeps 0.3u/15u sources with a 4 Iu vbp line whose diode is cascoded on vcp.
+41. **ngspice kept the whole-circuit runs at their start-up tolerances.** An `option` command after
+    `stop` and before `resume` did not change a running transient: runs with reltol 1e-3 and 2e-3
+    there took exactly the same 21,736 iterations over 72 us. So every whole-circuit run had used
+    reltol 1e-4 throughout. Reltol 1e-3 from the start halved the iterations, but read a THD of
+    -24 dB at tt and stopped three of six runs with a time step too small. Trapezoidal integration
+    at reltol 1e-4 took a quarter fewer iterations than Gear and gave the same figures within the
+    run-to-run scatter (slow image 50.59 dB, multitone passband 0.126 dB at fast, interpolation
+    error -38.8 dB at tt), in 17 to 18.5 minutes a run instead of 26 to 29.
+42. **The H1 to H3 class at 6 Iu slewed for 39% of the slot** on its new 52 Cu load at slow (settle
+    bench). At 7 Iu it slews for 33.4%.
+43. **Output common mode at the largest swing shifts 5.3 mV at slow** (settle bench, row
+    hd_cm_swing, 5 mV allowed) with the new folding sources, against 3.5 mV before. The PMOS
+    cascode keeps only 22 mV over its saturation voltage at the top of the range (0.75 V at slow),
+    so the upper output's resistance drops. Open, listed in signoff/pending.
+44. **A cascoded ramp copy was not adopted.** Holding the ramp copy's drain at the master's level
+    took ramp_charge to 0.19% at tt and 0.40% at fast (the rest is drain-edge leakage at 125 C), but
+    the cal bench's worst bias error rose to 6.90% at slow and 6.58% at fast, because the copy's old
+    error had cancelled about 1% of the OTA lines' own error (4.0% above the master at fast). The
+    lines' error has to be budgeted first.
+45. **The OTA tail cascode cannot be screened at slow.** At slow the tail node sits at 0.262 V,
+    below vbn (0.277 V), so no cascode with its source held at vbn saturates however wide it is.
+    Saturating it needs the bottom device's drain near 0.18 V, which costs about 4.5% of tail current
+    at slow and more at fast, where vbn is only 0.10 V. The tail carries 1.5% less at slow, which the
+    bias budget has to hold.
