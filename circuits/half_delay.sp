@@ -1,9 +1,9 @@
 * Offset-insensitive half delay
 
-.subckt half_delay inp inn outp outn vcm s sn se sen h hn vbn vbp vcn vcp vdd vss params: nt=4
+.subckt half_delay inp inn outp outn vcm s sn se sen h hn vbn vbp vcn vcp vdd vss
 
 * amplifier and common-mode feedback
-xota vgp vgn outp outn cmfb vbn vbp vcn vcp vdd vss ota nt={nt}
+xota vgp vgn outp outn cmfb vbn vbp vcn vcp vdd vss ota nt=6           $ nt = 6: slewing within its share of the slot on 40 Cu with the bias 6% low
 xcmfb outp outn cmfb vcm vbn s sn h hn vdd vss sc_cmfb
 
 * sampling capacitor, side p
@@ -47,15 +47,5 @@ xflipn platen outn h hn vdd vss tgate wn=0.3u wp=0.6u l=0.3u            $ as the
 xresetoutn outn midn se sen vdd vss tgate wn=0.3u wp=0.6u l=0.3u        $ outer half of the T-switch
 xresetinn midn vgp se sen vdd vss tgate wn=0.3u wp=0.6u l=0.3u          $ inner half; sees almost no Vds when open, so it leaks little into the virtual ground
 xtien midn vcm sen se vdd vss tgate wn=0.3u wp=0.6u l=0.3u              $ holds the middle node at vcm while the T-switch is open
-
-* estimated wire loads
-* These C elements are layout estimates, not devices: about 10 fF of routing on each virtual
-* ground, 20 fF on each output, and 4% of Ci as the MIM bottom plate to substrate.
-cwirevgp vgp vss 10f
-cwirevgn vgn vss 10f
-cwireoutp outp vss 20f
-cwireoutn outn vss 20f
-cwireplatep platep vss 35f
-cwireplaten platen vss 35f
 
 .ends half_delay
