@@ -247,7 +247,7 @@ row2 = cursor
 tailc = Mos(nmos, SIZES["tailc"], 0.0, row2, ["tailx", "tail"] * 3 + ["tailx"], "vcn", "top")
 sinkn = Mos(nmos, SIZES["sink"], 124.0, row2, ["vss", "sinkn"] * 2, "cmfb", "bottom")
 cursor = row2 + 2.0 + 0.85
-cursor = channel("c2", cursor, ["vss", "tail", "vcn", "sinkn", "sinkp", "cmfb", "vgn"], height=8.4)
+cursor = channel("c2", cursor, ["vgn", "vss", "tail", "vcn", "sinkn", "sinkp", "cmfb"], height=8.4)
 tie("p", -1.0, 186.5, cursor - 2.4, "vss")
 for x in (-0.5, 120.0):
     tie_drop(x, cursor - 2.22, "vss", "c2")
@@ -282,7 +282,7 @@ bar(pair, "foldn", row3 + 1.0)
 bar(pair, "foldp", row3 + 1.6)
 
 cursor = row3 + 20.0 + 0.6
-cursor = channel("c3", cursor, ["vss", "foldp", "foldn", "outp", "outn", "vgp"], height=7.4)
+cursor = channel("c3", cursor, ["vgp", "vss", "foldn", "foldp", "outp", "outn"], height=7.4)
 tie("p", -1.0, 150.0, row3 + 20.8, "vss")
 for x in (-0.5, 120.0):
     tie_drop(x, row3 + 20.98, "vss", "c3")
@@ -375,8 +375,8 @@ columns += [("cmfb_n", "cmfb_p", "botrp", "vcm", "s", "sn"), ("cmfb_n", "cmfb_p"
             ("cmfb_n", None, "toprp", "cmfb", "h", None), ("cmfb_n", None, "toprn", "cmfb", "h", None)]
 
 row5 = cursor
-middle_nets = ["inp", "inn", "platep", "platen", "outp", "outn", "midp", "midn", "vgp", "vgn", "vcm",
-               "botrp", "botrn", "toprp", "toprn", "cmfb", "vbn"]
+middle_nets = ["inp", "platep", "outp", "midp", "midn", "outn", "platen", "inn", "botrp", "toprp", "cmfb",
+               "toprn", "botrn", "vss", "vgn", "vcm", "vgp", "vbn"]
 cursor = row5 + 0.3 + 0.9
 cursor = channel("c5", cursor, middle_nets) + 0.9
 row6 = cursor
@@ -541,14 +541,17 @@ for number, (upper, lower) in enumerate(cmfb_caps):
     drop(upper, x + 8.0, y + sense + 1.9)
 
 # Risers on the left, vss innermost so that it alone reaches the dummy ring
+# Keep the virtual grounds away from every net that follows an output, and shield them with vss
+# in the middle channel. A few fF from such a net to a virtual ground take charge from Ci in hold
+# and show as a gain error of 0.1% per fF.
 ring_y = array_y + step * 2 + unit / 2
 rect("Metal5", -2.7, ring_y - 1.0, array_x - 1.7, ring_y + 1.0, "vss")
-riser("vss", -2.5, ["c0", "c1", "c2", "c3", "c4", ("ring", ring_y)])
-riser("vdd", -3.5, ["c4", "c6"])
-for number, (net, places) in enumerate([("sinkp", ["c1", "c2"]), ("cmfb", ["c1", "c2", "c5"]), ("vbn", ["c1", "c5"]),
-                                         ("vgn", ["c2", "c5"]), ("vgp", ["c3", "c5"]), ("outp", ["c3", "c5"]),
-                                         ("outn", ["c3", "c5"])] + [(net, ["c4", "c6"]) for net in clocks]):
-    riser(net, -4.5 - number, places)
+riser("vss", -2.5, ["c0", "c1", "c2", "c3", "c4", "c5", ("ring", ring_y)])
+landings[("c5", "vss")].append(right_edge + 5.0)
+order = [("vgn", ["c2", "c5"]), ("vdd", ["c4", "c6"]), ("vgp", ["c3", "c5"]), ("sinkp", ["c1", "c2"]),
+         ("outp", ["c3", "c5"]), ("vbn", ["c1", "c5"]), ("outn", ["c3", "c5"]), ("cmfb", ["c1", "c2", "c5"])]
+for number, (net, places) in enumerate(order + [(net, ["c4", "c6"]) for net in clocks]):
+    riser(net, -4.5 - 2.0 * number, places)
 tracks()
 
 # Port labels on the tracks
