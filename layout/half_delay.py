@@ -573,12 +573,10 @@ def check():
             for other, other_net in boxes[first + 1:]:
                 if other.left > box.right + space:
                     break
-                if other_net != net and box.enlarged(space, space).overlaps(other) and not box.enlarged(space, space).touches(other) is False:
-                    grown = box.enlarged(space, space)
-                    if (grown & other).area() > 0:
-                        problems += 1
-                        if problems <= 20:
-                            print(f"half_delay: {layer} {net} {box} too near {other_net} {other}")
+                if other_net != net and (box.enlarged(space, space) & other).area() > 0:
+                    problems += 1
+                    if problems <= 20:
+                        print(f"half_delay: {layer} {net} {box} too near {other_net} {other}")
     return problems
 
 
