@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/atrimscfilter.toml
 CORNER ?= tt
 
-.PHONY: setup design check-design rtl build typical test pytest signoff pending count sim clean
+.PHONY: setup design check-design rtl layout build typical test pytest signoff pending count sim clean
 
 # Python environment
 setup: .venv/.stamp
@@ -26,6 +26,15 @@ rtl: build/cal_sar/cal_sar.vvp
 build/cal_sar/cal_sar.vvp: rtl/cal_sar.sv scripts/build_sar.sh
 	scripts/build_sar.sh
 
+# Drawn half-delay cell and its LVS schematic
+# The cwire C elements of the schematic are wire-load estimates, which the extraction replaces, so
+# LVS compares against the schematic without them.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/half_delay.py
+	mkdir -p build/layout
+	sed '/^cwire/d' circuits/half_delay.sp > build/layout/half_delay_lvs.sp
+
 build: setup check-design rtl
 
 # Main job: the whole filter at typical
@@ -39,8 +48,12 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG)
+# Run both configurations, so that one failure does not hide the other
+signoff: build layout
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/half_delay.toml || status=1; \
+	exit $$status
 
 count:
 	python3 scripts/count_devices.py atrimscfilter

@@ -1,10 +1,11 @@
 * Drawn half-delay settling and overshoot on its real load
 
 * loads and bias, per side
-.param load_units=40
+.param load_units=52
 .param bias_scale=0.94
 .param step=0.21
 * The measures in the control section take the step as 0.21 V.
+* load: the largest H output load, 39 Cu of 7u units with the summers at 8.6u, plus a third
 
 * timing
 .param slot=15.625u

@@ -7,15 +7,15 @@ import os
 
 import pya
 
-# Device sizes in um, as in the schematic at nt = 6; w is the total width of a PCell
+# Device sizes in um, as in the schematic at nt = 7; w is the total width of a PCell
 SIZES = {
-    "tail": dict(w=12, l=20, ng=6),     # six 2u/20u vbn units, 6 Iu
-    "tailc": dict(w=12, l=20, ng=6),    # six 2u/20u vcn units over the tail
-    "pair": dict(w=2, l=1, ng=1),       # one finger; six per side give W/L 12
-    "src": dict(w=12, l=10, ng=6),      # six 2u/10u vbp units, equal to the tail
-    "cas": dict(w=12, l=1, ng=6),       # the vcp replica's 2u/1u density
-    "sink": dict(w=6, l=20, ng=3),      # three 2u/20u units, 3 Iu at cmfb = vbn
-    "top": dict(w=60, l=2, ng=3),       # W/L 100 times the sink's
+    "tail": dict(w=14, l=20, ng=7),     # seven 2u/20u vbn units, 7 Iu
+    "tailc": dict(w=14, l=20, ng=7),    # seven 2u/20u vcn units over the tail
+    "pair": dict(w=2, l=1, ng=1),       # one finger; seven per side give W/L 14
+    "src": dict(w=2.1, l=15, ng=7),     # seven 0.3u/15u vbp units, equal to the tail
+    "cas": dict(w=14, l=1, ng=7),       # the vcp replica's 2u/1u density
+    "sink": dict(w=7, l=20, ng=3),      # 3.5 Iu at cmfb = vbn; the kit rounds the fingers to 2.33u
+    "top": dict(w=56, l=2, ng=3),       # W/L 80 times the sink's
     "switch_n": dict(w=0.3, l=0.3),     # 50 kOhm class switch at slow
     "switch_p": dict(w=0.6, l=0.3),     # twice the NMOS for hole mobility
     "dummy_n": dict(w=0.15, l=0.3),     # half of switch_n
@@ -144,12 +144,18 @@ class Mos:
         return [box.center().x for box, name in zip(self.strips, self.nets) if name == net]
 
 
+def alternate(first, second, fingers):
+    """Strip nets of a multi-finger device, from the left."""
+    return [first if number % 2 == 0 else second for number in range(fingers + 1)]
+
+
 def bar(devices, net, y, layer="Metal2"):
     """A horizontal Metal2 bar at y joining the net's strips of the devices."""
-    xs = [x for device in devices for x in device.strip_x(net)]
-    for x in xs:
+    boxes = [box for device in devices for box, name in zip(device.strips, device.nets) if name == net]
+    xs = [box.center().x for box in boxes]
+    for box, x in zip(boxes, xs):
         via(x, y, 0, 1, net, pads=False)
-        rect("Metal1", x - 0.15, y - 0.17, x + 0.15, y + 0.17, net)
+        rect("Metal1", x - 0.15, min(y - 0.17, box.bottom), x + 0.15, max(y + 0.17, box.top), net)
     rect(layer, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15, net)
     return y
 
@@ -231,34 +237,36 @@ def tie_drop(x, y, net, where):
 
 nmos, pmos = "nmos", "pmos"
 cursor = channel("c0", 0.0, ["vss"], height=3.0)
-tie("p", -1.0, 186.5, 0.3, "vss")
-for x in (-0.5, 186.0):
+tie("p", -1.0, 209.5, 0.3, "vss")
+for x in (-0.5, 209.0):
     tie_drop(x, 0.48, "vss", "c0")
 
 # tail and sink p
 row1 = cursor
-tail = Mos(nmos, SIZES["tail"], 0.0, row1, ["vss", "tailx"] * 3 + ["vss"], "vbn", "top")
-sinkp = Mos(nmos, SIZES["sink"], 124.0, row1, ["vss", "sinkp"] * 2, "cmfb", "top")
+tail = Mos(nmos, SIZES["tail"], 0.0, row1, alternate("vss", "tailx", 7), "vbn", "top")
+sinkp = Mos(nmos, SIZES["sink"], 146.0, row1, alternate("vss", "sinkp", 3), "cmfb", "top")
 cursor = row1 + 2.0 + 0.85
 cursor = channel("c1", cursor, ["vss", "tailx", "vbn", "cmfb", "sinkp"]) + 0.6
 
 # tail cascode and sink n
 row2 = cursor
-tailc = Mos(nmos, SIZES["tailc"], 0.0, row2, ["tailx", "tail"] * 3 + ["tailx"], "vcn", "top")
-sinkn = Mos(nmos, SIZES["sink"], 124.0, row2, ["vss", "sinkn"] * 2, "cmfb", "bottom")
+tailc = Mos(nmos, SIZES["tailc"], 0.0, row2, alternate("tailx", "tail", 7), "vcn", "top")
+sinkn = Mos(nmos, SIZES["sink"], 146.0, row2, alternate("vss", "sinkn", 3), "cmfb", "bottom")
 cursor = row2 + 2.0 + 0.85
 cursor = channel("c2", cursor, ["vgn", "vss", "tail", "vcn", "sinkn", "sinkp", "cmfb"], height=8.4)
-tie("p", -1.0, 186.5, cursor - 2.4, "vss")
+tie("p", -1.0, 209.5, cursor - 2.4, "vss")
 for x in (-0.5, 120.0):
     tie_drop(x, cursor - 2.22, "vss", "c2")
 cursor += 0.6
 
-# input pair in common centroid between the cascoded sinks
+# input pair interdigitated between the cascoded sinks
+# Seven fingers a side can't share one centroid in a row, so the pattern leaves side A a seventh of
+# a finger pitch to the left.
 row3 = cursor
-topp = Mos(nmos, SIZES["top"], 30.0, row3, ["sinkp", "outp"] * 2, "cmfb", "bottom")
-topn = Mos(nmos, SIZES["top"], 90.0, row3, ["sinkn", "outn"] * 2, "cmfb", "bottom")
+topp = Mos(nmos, SIZES["top"], 30.0, row3, alternate("sinkp", "outp", 3), "cmfb", "bottom")
+topn = Mos(nmos, SIZES["top"], 90.0, row3, alternate("sinkn", "outn", 3), "cmfb", "bottom")
 pair = []
-for number, side in enumerate("ABBAABBAABBA"):
+for number, side in enumerate("ABBAABBAABBAAB"):
     drain, gate = ("foldn", "vgp") if side == "A" else ("foldp", "vgn")
     pair.append(Mos(nmos, SIZES["pair"], 50.0 + 2.4 * number, row3, ["tail", drain], gate,
                     "top" if side == "A" else "bottom"))
@@ -289,15 +297,17 @@ for x in (-0.5, 120.0):
 
 # folding sources and cascodes
 row4 = cursor
-srcp = Mos(pmos, SIZES["src"], 0.0, row4, ["vdd", "foldp"] * 3 + ["vdd"], "vbp", "top")
-srcn = Mos(pmos, SIZES["src"], 64.0, row4, ["vdd", "foldn"] * 3 + ["vdd"], "vbp", "top")
-casp = Mos(pmos, SIZES["cas"], 128.5, row4, ["foldp", "outp"] * 3 + ["foldp"], "vcp", "top")
-casn = Mos(pmos, SIZES["cas"], 139.0, row4, ["foldn", "outn"] * 3 + ["foldn"], "vcp", "top")
+# The sources' 0.3u fingers are lower than their bars, so the strips are carried up in Metal1 and
+# the gates are contacted below.
+srcp = Mos(pmos, SIZES["src"], 0.0, row4, alternate("vdd", "foldp", 7), "vbp", "bottom")
+srcn = Mos(pmos, SIZES["src"], 110.0, row4, alternate("vdd", "foldn", 7), "vbp", "bottom")
+casp = Mos(pmos, SIZES["cas"], 221.0, row4, alternate("foldp", "outp", 7), "vcp", "top")
+casn = Mos(pmos, SIZES["cas"], 233.0, row4, alternate("foldn", "outn", 7), "vcp", "top")
 strap("vbp", srcp.strap, srcp.left, srcn.right)
 strap("vcp", casp.strap, casp.left, casn.right)
 bar([srcp, srcn], "vdd", row4 + 1.5)
-bar([srcp], "foldp", row4 + 0.5)
-bar([srcn], "foldn", row4 + 0.5)
+bar([srcp], "foldp", row4 + 0.9)
+bar([srcn], "foldn", row4 + 0.9)
 bar([casp], "foldp", row4 + 0.5)
 bar([casn], "foldn", row4 + 0.5)
 bar([casp], "outp", row4 + 1.5)
@@ -306,8 +316,8 @@ bar([casn], "outn", row4 + 1.5)
 clocks = ["s", "sn", "se", "sen", "h", "hn"]
 cursor = row4 + 2.0 + 0.85
 cursor = channel("c4", cursor, ["vdd", "vbp", "vcp", "vss"] + clocks, height=11.0)
-ntap4 = tie("n", -1.0, 150.0, row4 + 3.6, "vdd")
-rect("NWell", -1.6, row4 - 1.2, 150.6, row4 + 4.6)
+ntap4 = tie("n", -1.0, 245.0, row4 + 3.6, "vdd")
+rect("NWell", -1.6, row4 - 1.2, 245.6, row4 + 4.6)
 for x in (-0.5, 100.0):
     tie_drop(x, ntap4, "vdd", "c4")
 ptap4 = tie("p", -1.0, 64.0, cursor - 2.4, "vss")
@@ -317,18 +327,18 @@ cursor += 0.6
 
 # OTA stubs into the channels
 stub("vss", 10.0, row1 + 0.5, "c0")
-stub("vss", 170.0, row1 + 0.5, "c0")
+stub("vss", 192.0, row1 + 0.5, "c0")
 stub("tailx", 30.0, row1 + 1.5, "c1")
 gate_stub(tail, 50.0, "c1")
-stub("sinkp", 155.0, row1 + 1.5, "c1")
-gate_stub(sinkp, 175.0, "c1")
+stub("sinkp", 177.0, row1 + 1.5, "c1")
+gate_stub(sinkp, 197.0, "c1")
 
 stub("tailx", 30.0, row2 + 0.5, "c1")
-stub("vss", 135.0, row2 + 0.5, "c1")
-gate_stub(sinkn, 175.0, "c1")
+stub("vss", 157.0, row2 + 0.5, "c1")
+gate_stub(sinkn, 197.0, "c1")
 stub("tail", 60.0, row2 + 1.5, "c2")
 gate_stub(tailc, 80.0, "c2")
-stub("sinkn", 150.0, row2 + 1.5, "c2")
+stub("sinkn", 172.0, row2 + 1.5, "c2")
 
 gate_stub(topp, 31.3, "c2")
 stub("sinkp", 33.7, row3 + 1.0, "c2")
@@ -344,18 +354,18 @@ stub("vgp", 62.0, pair[0].strap, "c3")
 via(66.0, pair[1].strap, 0, 1, "vgn")
 stub("vgn", 66.0, pair[1].strap, "c2")
 
-stub("foldp", 15.0, row4 + 0.5, "c3")
-stub("foldn", 80.0, row4 + 0.5, "c3")
-stub("foldp", 129.3, row4 + 0.5, "c3")
-stub("outp", 133.5, row4 + 1.5, "c3")
-stub("foldn", 139.8, row4 + 0.5, "c3")
-stub("outn", 144.0, row4 + 1.5, "c3")
+stub("foldp", 40.0, row4 + 0.9, "c3")
+stub("foldn", 150.0, row4 + 0.9, "c3")
+stub("foldp", 221.8, row4 + 0.5, "c3")
+stub("outp", 226.0, row4 + 1.5, "c3")
+stub("foldn", 233.8, row4 + 0.5, "c3")
+stub("outn", 238.0, row4 + 1.5, "c3")
 stub("vdd", 5.0, row4 + 1.5, "c4")
 stub("vdd", 100.0, row4 + 1.5, "c4")
 via(25.0, srcp.strap, 0, 1, "vbp")
 stub("vbp", 25.0, srcp.strap, "c4")
-via(142.0, casp.strap, 0, 1, "vcp")
-stub("vcp", 142.0, casp.strap, "c4")
+via(236.0, casp.strap, 0, 1, "vcp")
+stub("vcp", 236.0, casp.strap, "c4")
 
 # Switch rows: NMOS below, PMOS above, each column joined by Metal3 through the middle channel
 
