@@ -43,6 +43,7 @@ def main(argv=None):
                         help="sign-off output folder (default %(default)s)")
     parser.add_argument("--flow-seconds", type=Path, default=Path("build/sar_flow/seconds"),
                         help="wall time of the flow, written by scripts/sar_flow.sh")
+    parser.add_argument("--no-flow", action="store_true", help="leave the flow out (a configuration without it)")
     args = parser.parse_args(argv)
 
     # Read every run's time
@@ -64,7 +65,9 @@ def main(argv=None):
         print(f"{bench:<18} {len(seconds):>5} {sum(seconds) / 60:>9.1f} {max(seconds) / 60:>12.1f}")
 
     # Add the flow, which runs outside the sign-off's run folders
-    if args.flow_seconds.is_file():
+    if args.no_flow:
+        pass
+    elif args.flow_seconds.is_file():
         flow = float(args.flow_seconds.read_text().split()[0]) * FLOW_THREADS
         total += flow
         print(f"{'sar_flow':<18} {1:>5} {flow / 60:>9.1f} {flow / FLOW_THREADS / 60:>12.1f}")
