@@ -76,6 +76,16 @@ reason.
 | supply current of the whole circuit under reset, every OTA and bias line, within 2% of its final value after a 5 us and a 1 ms supply ramp | at most 200 | 68.851 | us | tt | 60.839 | 68.851 | met on the schematic |
 | supply current of the whole circuit under reset after both supply ramps, so that no bias line is left off | at least 2 | 2.4558 | uA | slow | 2.4558 | 4.7356 | met on the schematic |
 
+## Drawn half-delay cell
+
+![half-delay cell layout](doc/half_delay_layout.png)
+
+The H1 to H3 cell is drawn from the kit's PCells by `layout/half_delay.py` (276 by 149 um, 41,031 um2)
+and signed off alone by `signoff/half_delay.toml`: zero errors in the kit's KLayout DRC deck, an LVS
+match of 112 devices, and its extraction (1,139 fF of wiring) on 52 Cu per side with the bias 6% low.
+The planted fault, one Ci unit left unconnected, fails LVS. The whole filter still simulates the
+cell's schematic, so the THD row is judged on the schematic (`signoff/pending`, half_delay_layout).
+
 ## Use
 
 Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice, Icarus and the
@@ -84,7 +94,9 @@ Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice
     make typical      # design the coefficients, build the search, simulate the whole filter at tt
     make test         # pytest, then the whole sign-off
 
-`make test` runs `signoff run signoff/atrimscfilter.toml`. The project needs the `signoff` command,
+`make test` runs `signoff run signoff/atrimscfilter.toml` (the whole filter on its schematic) and
+`signoff run signoff/half_delay.toml` (the drawn half-delay cell: DRC, LVS, its extraction on its real
+load and the planted layout fault). The project needs the `signoff` command,
 and only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason; `make pending` prints that list.
 
@@ -94,6 +106,7 @@ Other targets:
 |---|---|
 | `make design` | fits and quantizes the filter, writes `design/coefficients.json` and the three summers |
 | `make rtl` | compiles the search for ngspice's d_cosim (`build/cal_sar/cal_sar.vvp`) |
+| `make layout` | draws the half-delay cell with KLayout (`build/layout/half_delay.gds`) and writes its LVS schematic |
 | `make count` | counts the devices of the whole circuit |
 | `make sim BENCH=cal CORNER=slow` | runs one bench at one corner while designing |
 
@@ -103,9 +116,10 @@ Other targets:
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE (the summers are generated from the design) |
 | `rtl/` | the calibration search, SystemVerilog |
+| `layout/` | the drawing script of the half-delay cell, its picture script and the planted layout fault |
 | `benches/` | ngspice decks |
 | `atrimscfilter/` | filter design, measurements and the noise sum (Python, numpy and scipy) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review |
 | `tests/` | pytest cases; `tests/cases/` holds inputs that the project wrote |
 

@@ -86,6 +86,15 @@ tone's amplitude comes from a least-squares fit of the 32 output samples to a co
 tones and their images at 32 kHz minus each tone. The fit refuses a window with fewer samples than
 unknowns or a badly conditioned set of frequencies.
 
+**Drawn half-delay cell.** The H1 to H3 cell is drawn by `layout/half_delay.py` from the kit's
+PCells, at the schematic's fixed sizes (nt = 7), 276 by 149 um. Ci of both sides is one
+common-centroid array of 7u units in columns ABBAABBA with a ring of 26 dummies tied to vss, the
+input pair is interdigitated in one row (seven fingers a side cannot share one centroid there), and
+the mirror devices of one unit size sit side by side. LVS compares the layout with the schematic
+without its estimated wire loads (the cwire C elements), which the extraction replaces, and the cell
+is signed off alone in signoff/half_delay.toml with its extraction on 52 Cu per side. The whole
+filter still simulates the schematic with its wire loads.
+
 ## Block interfaces
 
 | line | meaning |
@@ -270,3 +279,21 @@ unknowns or a badly conditioned set of frequencies.
     Saturating it needs the bottom device's drain near 0.18 V, which costs about 4.5% of tail current
     at slow and more at fast, where vbn is only 0.10 V. The tail carries 1.5% less at slow, which the
     bias budget has to hold.
+46. **The first drawing failed DRC** on the switch and capacitor details: poly too close to the
+    dog-bone Activ of 0.15 um devices, TopMetal1 straps narrower than 1.64 um, TopVia2 short of
+    enclosure at the bar ends, pSD gaps between PMOS switches and Metal1 pads under minimum area.
+    The script draws each of them to the rule now.
+47. **The first drawing had a 0.55% gain error at tt** (hd_drawn bench, extracted). In hold, any
+    wiring from an output to the virtual ground it feeds takes charge from Ci, about 0.1% per fF;
+    the outn track ran beside the vgp track in one channel (9.6 fF). The channels are reordered,
+    the side risers sit 2 um apart and a vss track shields vgn, and the error is 0.027% at tt.
+48. **The extracted cell drifts over the hold slot** by 19.8 uV at tt and 80 uV at fast over the
+    last 8 us (hd_drawn bench), against under 0.1 uV for the schematic, so the tail at fast reads
+    0.0080% of its 0.01% limit. The virtual grounds couple unevenly (vgp 6.9 fF to vbn against
+    0.15 fF on vgn). Moving the vbn track away from vgp put vgp next to the clock wiring and made
+    the drift worse (116 uV at fast), so it was reverted. The cause is open.
+49. **The whole circuit's supply current under reset creeps at tt.** After the 5 us ramp it rises
+    by 4% (3.50 to 3.66 uA) over about 1 ms, so the startup bench reads 478 us against 200 us for
+    startup_lines, while slow and fast settle in 25 and 27 us. The row was met at 61 to 69 us before
+    the vbp line moved to 4 Iu of 0.3u/15u fingers with its diode cascoded on vcp. The slow node is
+    not found yet, and the row is listed in signoff/pending.
