@@ -295,5 +295,8 @@ filter still simulates the schematic with its wire loads.
 49. **The whole circuit's supply current under reset creeps at tt.** After the 5 us ramp it rises
     by 4% (3.50 to 3.66 uA) over about 1 ms, so the startup bench reads 478 us against 200 us for
     startup_lines, while slow and fast settle in 25 and 27 us. The row was met at 61 to 69 us before
-    the vbp line moved to 4 Iu of 0.3u/15u fingers with its diode cascoded on vcp. The slow node is
-    not found yet, and the row is listed in signoff/pending.
+    the vbp line moved to 4 Iu of 0.3u/15u fingers with its diode cascoded on vcp and the CMFB
+    switches became complementary. A rerun with the lines saved shows vbp, vcp, vcn, vbn, vbr and
+    imaster flat after 100 us, so the creep is elsewhere. The likely place is the OTAs' common-mode
+    feedback nodes, which float on their capacitors while the clock is held under reset and drift
+    with leakage. The row is listed in signoff/pending.
