@@ -66,7 +66,7 @@ def main(argv=None):
 
     # Add the flow, which runs outside the sign-off's run folders
     if args.no_flow:
-        pass
+        print("ledger: no flow in this configuration")
     elif args.flow_seconds.is_file():
         flow = float(args.flow_seconds.read_text().split()[0]) * FLOW_THREADS
         total += flow
