@@ -20,7 +20,7 @@ vramp ramp 0 0.25
 xtail tailx vbn 0 0 sg13_lv_nmos w=12u l=20u ng=6 as=2.58p ad=2.58p ps=16.58u pd=16.58u
 xtailc taild vcn tailx 0 sg13_lv_nmos w=12u l=20u ng=6 as=2.58p ad=2.58p ps=16.58u pd=16.58u
 vtail taild 0 {vdd/2-0.18}
-xsrc srcx vbp vdd vdd sg13_lv_pmos w=12u l=10u ng=6 as=2.58p ad=2.58p ps=16.58u pd=16.58u
+xsrc srcx vbp vdd vdd sg13_lv_pmos w=1.8u l=15u ng=6 as=0.387p ad=0.387p ps=4.68u pd=4.68u
 xsrcc srcd vcp srcx vdd sg13_lv_pmos w=12u l=1u ng=6 as=2.58p ad=2.58p ps=16.58u pd=16.58u
 vsrc srcd 0 {vdd/2}
 
