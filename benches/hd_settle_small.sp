@@ -52,7 +52,7 @@ rsrcp srcp inp 10k
 rsrcn srcn inn 10k
 
 * cell under test
-xdut inp inn outp outn vcm sa san sae saen sb sbn vbn vbp vcn vcp vdd 0 half_delay_small nt={cell_nt}
+xdut inp inn outp outn vcm sa san sae saen sb sbn 0 vbn vbp vcn vcp vdd 0 half_delay_small nt={cell_nt}
 
 * next cells' sampling capacitors: joined to the output in slot B, reset to vcm in slot A
 xloadswp outp loadp sb sbn vdd 0 tgate wn=1u wp=2u l=0.3u

@@ -33,17 +33,17 @@ vhn holdn 0 {vdd}
 
 * half-delay classes, inputs at vcm, outputs on their hold loads
 * Loads are the next cells' sampling capacitors: 39 Cu of 7u on H1 to H3, 18 on H4, 16.5 on R, 1 pF on S0, S1.
-xh vcm vcm hp hn vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 half_delay
-xhs vcm vcm hsp hsn vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 half_delay_small nt=4
+xh vcm vcm hp hn vcm s sn s sn hold holdn 0 vbn vbp vcn vcp vdd 0 half_delay
+xhs vcm vcm hsp hsn vcm s sn s sn hold holdn 0 vbn vbp vcn vcp vdd 0 half_delay_small nt=4
 xloadhp hp 0 cap_cmim w=43.8u l=43.8u
 xloadhn hn 0 cap_cmim w=43.8u l=43.8u
 xloadhsp hsp 0 cap_cmim w=29.8u l=29.8u
 xloadhsn hsn 0 cap_cmim w=29.8u l=29.8u
 
 * summers, inputs at vcm
-xr vcm vcm vcm vcm vcm vcm rp rn vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 summer_rec
-xs0 vcm vcm vcm vcm vcm vcm s0p s0n vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 summer_s0
-xs1 vcm vcm vcm vcm vcm vcm s1p s1n vcm s sn s sn hold holdn vbn vbp vcn vcp vdd 0 summer_s1
+xr vcm vcm vcm vcm vcm vcm rp rn vcm s sn s sn hold holdn 0 vbn vbp vcn vcp vdd 0 summer_rec
+xs0 vcm vcm vcm vcm vcm vcm s0p s0n vcm s sn s sn hold holdn 0 vbn vbp vcn vcp vdd 0 summer_s0
+xs1 vcm vcm vcm vcm vcm vcm s1p s1n vcm s sn s sn hold holdn 0 vbn vbp vcn vcp vdd 0 summer_s1
 xloadrp rp 0 cap_cmim w=28.4u l=28.4u
 xloadrn rn 0 cap_cmim w=28.4u l=28.4u
 xloads0p s0p 0 cap_cmim w=26u l=26u
@@ -52,15 +52,15 @@ xloads1p s1p 0 cap_cmim w=26u l=26u
 xloads1n s1n 0 cap_cmim w=26u l=26u
 
 * the same cells in their hold slot, inputs at vcm, outputs on the same loads
-xhh vcm vcm hhp hhn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 half_delay
-xhsh vcm vcm hshp hshn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 half_delay_small nt=4
+xhh vcm vcm hhp hhn vcm hold holdn hold holdn s sn 0 vbn vbp vcn vcp vdd 0 half_delay
+xhsh vcm vcm hshp hshn vcm hold holdn hold holdn s sn 0 vbn vbp vcn vcp vdd 0 half_delay_small nt=4
 xloadhhp hhp 0 cap_cmim w=43.8u l=43.8u
 xloadhhn hhn 0 cap_cmim w=43.8u l=43.8u
 xloadhshp hshp 0 cap_cmim w=29.8u l=29.8u
 xloadhshn hshn 0 cap_cmim w=29.8u l=29.8u
-xrh vcm vcm vcm vcm vcm vcm rhp rhn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 summer_rec
-xs0h vcm vcm vcm vcm vcm vcm s0hp s0hn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 summer_s0
-xs1h vcm vcm vcm vcm vcm vcm s1hp s1hn vcm hold holdn hold holdn s sn vbn vbp vcn vcp vdd 0 summer_s1
+xrh vcm vcm vcm vcm vcm vcm rhp rhn vcm hold holdn hold holdn s sn 0 vbn vbp vcn vcp vdd 0 summer_rec
+xs0h vcm vcm vcm vcm vcm vcm s0hp s0hn vcm hold holdn hold holdn s sn 0 vbn vbp vcn vcp vdd 0 summer_s0
+xs1h vcm vcm vcm vcm vcm vcm s1hp s1hn vcm hold holdn hold holdn s sn 0 vbn vbp vcn vcp vdd 0 summer_s1
 xloadrhp rhp 0 cap_cmim w=28.4u l=28.4u
 xloadrhn rhn 0 cap_cmim w=28.4u l=28.4u
 xloads0hp s0hp 0 cap_cmim w=26u l=26u

@@ -40,7 +40,7 @@ vsn sn vss {sn}
 vh h vss {h}
 vhn hn vss {hn}
 xota gp_b gn_b outp outn cmfb_b vbn vbp vcn vcp vdd vss ota nt={nt}
-xcmfb outp outn cmfb_a vcm vbn s sn h hn vdd vss sc_cmfb
+xcmfb outp outn cmfb_a vcm vbn s sn h hn vss vdd vss sc_cmfb
 xcip vgn_a platep cap_cmim w={7u*sqrt(ci)} l={7u*sqrt(ci)}
 xcin vgp_a platen cap_cmim w={7u*sqrt(ci)} l={7u*sqrt(ci)}
 xsamplep vcm platep s sn vdd vss tgate wn=0.3u wp=0.6u l=0.3u
@@ -77,7 +77,7 @@ vsn sn vss {sn}
 vh h vss {h}
 vhn hn vss {hn}
 xota gp_b gn_b outp outn cmfb_b vbn vbp vcn vcp vdd vss ota nt={nt}
-xcmfb outp outn cmfb_a vcm vbn s sn h hn vdd vss sc_cmfb
+xcmfb outp outn cmfb_a vcm vbn s sn h hn vss vdd vss sc_cmfb
 xcfp vgn_a outp cap_cmim w={unit*sqrt(cf)} l={unit*sqrt(cf)}
 xcfn vgp_a outn cap_cmim w={unit*sqrt(cf)} l={unit*sqrt(cf)}
 xcinp vgn_a inp cap_cmim w={unit*sqrt(cin)} l={unit*sqrt(cin)}

@@ -43,7 +43,8 @@ xdac_slow praw imaster 0 0 0 0 0 0 vdd_slow 0 trim_dac
 xlines_slow imaster vbr vbn vbp vcn vcp vdd_slow 0 bias_lines
 xramp_slow vbr vref_slow 0 vdd_slow vdd_slow ramp 0 vdd_slow vdd_slow 0 cal_ramp
 xcmp_slow ramp vref_slow 0 0 decision vdd_slow 0 strongarm
-xcore_slow inp_slow inn_slow outp_slow outn_slow vcm_slow sa san sae saen sb sbn sbe sben ma man mb mbn
+xrstinv_slow rsth_slow rst_slow vdd_slow 0 sg13g2_inv_1
+xcore_slow inp_slow inn_slow outp_slow outn_slow vcm_slow sa san sae saen sb sbn sbe sben ma man mb mbn rsth_slow
 + vbn vbp vcn vcp vdd_slow 0 filter_core
 cop_slow outp_slow 0 1p
 con_slow outn_slow 0 1p

@@ -21,6 +21,8 @@ xsar clk rst_n decision code0 code1 code2 code3 code4 window windowb ramp_reset 
 + half_on cal_done vdd vss cal_sar
 
 * signal path
-xcore inp inn outp outn vcm sa san sae saen sb sbn sbe sben ma man mb mbn vbn vbp vcn vcp vdd vss
+* reset for the common-mode feedback, active high
+xrstinv rst rst_n vdd vss sg13g2_inv_1
+xcore inp inn outp outn vcm sa san sae saen sb sbn sbe sben ma man mb mbn rst vbn vbp vcn vcp vdd vss
 + filter_core
 .ends atrimscfilter

@@ -1,10 +1,10 @@
 * Offset-insensitive half delay
 
-.subckt half_delay inp inn outp outn vcm s sn se sen h hn vbn vbp vcn vcp vdd vss
+.subckt half_delay inp inn outp outn vcm s sn se sen h hn rst vbn vbp vcn vcp vdd vss
 
 * amplifier and common-mode feedback
 xota vgp vgn outp outn cmfb vbn vbp vcn vcp vdd vss ota nt=7           $ slews within 35% of the slot on 52 Cu with the bias 6% low; fixed, since the drawn cell has no parameters
-xcmfb outp outn cmfb vcm vbn s sn h hn vdd vss sc_cmfb
+xcmfb outp outn cmfb vcm vbn s sn h hn rst vdd vss sc_cmfb
 
 * sampling capacitor, side p
 xcip1 vgn platep cap_cmim w=7u l=7u         $ Ci = 12 Cu; bottom plate on the driven side, top on the virtual ground

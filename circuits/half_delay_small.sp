@@ -1,10 +1,10 @@
 * Offset-insensitive half delay, small
 
-.subckt half_delay_small inp inn outp outn vcm s sn se sen h hn vbn vbp vcn vcp vdd vss params: nt=3
+.subckt half_delay_small inp inn outp outn vcm s sn se sen h hn rst vbn vbp vcn vcp vdd vss params: nt=3
 
 * amplifier and common-mode feedback
 xota vgp vgn outp outn cmfb vbn vbp vcn vcp vdd vss ota nt={nt}
-xcmfb outp outn cmfb vcm vbn s sn h hn vdd vss sc_cmfb
+xcmfb outp outn cmfb vcm vbn s sn h hn rst vdd vss sc_cmfb
 
 * sampling capacitor, side p
 xcip1 vgn platep cap_cmim w=7u l=7u         $ Ci = 6 Cu; bottom plate on the driven side, top on the virtual ground

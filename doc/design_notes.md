@@ -106,6 +106,7 @@ filter still simulates the schematic with its wire loads.
 | sa, sb (and n) | slot A and slot B phases, non-overlapping |
 | sae, sbe (and n) | early phases for the virtual-ground switches |
 | ma, mb (and n) | output multiplexer, second half of slot A and of slot B |
+| rst | reset of the common-mode feedback, active high (rst_n inverted at the top level): holds every OTA's outputs at vcm and its cmfb at vbn |
 
 ## Failures and fixes
 
@@ -292,11 +293,14 @@ filter still simulates the schematic with its wire loads.
     0.0080% of its 0.01% limit. The virtual grounds couple unevenly (vgp 6.9 fF to vbn against
     0.15 fF on vgn). Moving the vbn track away from vgp put vgp next to the clock wiring and made
     the drift worse (116 uV at fast), so it was reverted. The cause is open.
-49. **The whole circuit's supply current under reset creeps at tt.** After the 5 us ramp it rises
-    by 4% (3.50 to 3.66 uA) over about 1 ms, so the startup bench reads 478 us against 200 us for
-    startup_lines, while slow and fast settle in 25 and 27 us. The row was met at 61 to 69 us before
-    the vbp line moved to 4 Iu of 0.3u/15u fingers with its diode cascoded on vcp and the CMFB
-    switches became complementary. A rerun with the lines saved shows vbp, vcp, vcn, vbn, vbr and
-    imaster flat after 100 us, so the creep is elsewhere. The likely place is the OTAs' common-mode
-    feedback nodes, which float on their capacitors while the clock is held under reset and drift
-    with leakage. The row is listed in signoff/pending.
+49. **The whole circuit's supply current under reset crept at tt.** After the 5 us ramp it rose
+    by 4% (3.50 to 3.65 uA) over about 1 ms, so the startup bench read 478 us against 200 us for
+    startup_lines. Under reset the slot divider stops with slot B on, so the cmfb nodes of H1, H3
+    and S0 (refresh phase) and the joined pairs of the others float on their capacitors. cmfb sat
+    10 mV below vbn and rose with leakage, the outputs stayed near 1.1 V, and the folding sources,
+    now in strong inversion, ran in triode with a current that followed the drift. The lines
+    themselves were flat after 100 us. Tying cmfb alone to vbn under reset gave 111 us, with the
+    outputs still wandering on the sinks' and sources' mismatch. The fix holds both: three minimum
+    NMOS switches in sc_cmfb, on a new rst line, tie the outputs to vcm and cmfb to vbn, which is
+    the charge the refresh gives, so each loop also starts settled at reset release. The supply
+    current is flat after 34 us at tt (debug run with only the 5 us ramp).
