@@ -267,9 +267,15 @@ filter still simulates the schematic with its wire loads.
 42. **The H1 to H3 class at 6 Iu slewed for 39% of the slot** on its new 52 Cu load at slow (settle
     bench). At 7 Iu it slews for 33.4%.
 43. **Output common mode at the largest swing shifts 5.3 mV at slow** (settle bench, row
-    hd_cm_swing, 5 mV allowed) with the new folding sources, against 3.5 mV before. The PMOS
-    cascode keeps only 22 mV over its saturation voltage at the top of the range (0.75 V at slow),
-    so the upper output's resistance drops. Open, listed in signoff/pending.
+    hd_cm_swing, 5 mV allowed) with the new folding sources, against 3.5 mV before. The output common
+    mode sits 7.2 mV above vcm with the input at vcm and 1.9 mV above it after ten hold slots at
+    0.21 V per side, while cmfb moves by only 0.3 mV, so the shift is in the charge that the sense
+    capacitors keep, not in the sinks' operating point. Three attempts, each a settle run at slow:
+    the first cut with complementary join switches read 5.30 mV; giving the PMOS cascodes 25 mV more
+    headroom (vcp replica's bottom device at 17.5 um) read 5.29 mV, so the cascode is not the cause;
+    join NMOS sized as the PMOS (0.3u/0.3u) to balance their channel charge read 5.42 mV, so the
+    switches' charge is not the cause either. The row stays listed with 5.29 mV, and the design
+    keeps the first cut.
 44. **A cascoded ramp copy was not adopted.** Holding the ramp copy's drain at the master's level
     took ramp_charge to 0.19% at tt and 0.40% at fast (the rest is drain-edge leakage at 125 C), but
     the cal bench's worst bias error rose to 6.90% at slow and 6.58% at fast, because the copy's old
