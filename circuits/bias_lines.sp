@@ -25,7 +25,8 @@ xmaster imaster vbr vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u p
 xtie imaster vbr vss rppd w=0.5u l=20u                                                                  $ carries no DC current; about 10 kOhm, so with the line's gate load it filters the DAC's code-change glitches over some 10 ns
 
 * vbn line, 4 Iu
-xcopyn vbn vbr vdd vdd sg13_lv_pmos w=8u l=10u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u             $ 80 um2 of gate for the 2% tail match to the ramp copy
+xcopyn topn vbr vdd vdd sg13_lv_pmos w=16u l=10u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u           $ upper half of eight strings like the ramp copy's, so 320 um2 keeps the match to it near 0.6% at slow
+xcopynl vbn vbr topn vdd sg13_lv_pmos w=16u l=10u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u           $ lower half
 xdioden vbn vbn vss vss sg13_lv_nmos w=8u l=20u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u            $ four vbn units, 160 um2
 
 * vcn line, 1 Iu through a unit diode and a cascode replica
@@ -37,8 +38,10 @@ xunitcn stackcn stackcn vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.6
 * Run this line at 4 Iu. At 125 C the gate current of every folding source flows into vbp, and over
 * the whole filter it would take about 2% of a 1 Iu line at fast. The 0.3u units also match worse
 * than 2u ones (1.6% against 1.1% per finger at slow), and the line's error is shared by every OTA.
+* Make the cascode 26u long, so it needs more Vgs than the vcn replica. At 0.76 V of Vds it otherwise
+* lifts sinkp 10 mV above vbn at fast, where the units sit near 3 UT of Vds, and the line runs 2.5% high.
 xsinkp sinkp vbn vss vss sg13_lv_nmos w=8u l=20u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u           $ four vbn units
-xcasp vbp vcn sinkp vss sg13_lv_nmos w=8u l=20u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u            $ screens the units from vbp's 0.5 to 0.9 V, which would add 7% at slow and 29% at fast
+xcasp vbp vcn sinkp vss sg13_lv_nmos w=8u l=26u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u            $ screens the units from vbp's 0.5 to 0.9 V, which would add 7% at slow and 29% at fast
 xdiodep drainp vbp vdd vdd sg13_lv_pmos w=1.2u l=15u ng=4 as=0.273p ad=0.273p ps=3.32u pd=3.32u        $ four vbp units
 xcascdp vbp vcp drainp vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u        $ the OTA cascodes' density at 4 Iu, so the units see the sources' own Vsd; unscreened the sources carry up to 1% less
 

@@ -144,16 +144,17 @@ in the last column means that the covering bench is listed in ``signoff/pending`
        unscreened and carries 1.5% less.
      - moderate
      - Not fixed: the tail node sits below vbn at slow, so no cascode with its source at vbn can
-       saturate, and a lower level costs 4.5% of tail current (design notes, failure 45). The 1.5%
-       goes into the bias budget.
-     - ``cal`` bench, row ``bias_trim`` (pending)
+       saturate, and a lower level costs 4.5% of tail current (design notes, failure 45). The
+       calibrated figure is the supply current, which the folding sources set, so the 1.5% reaches it
+       only through the fold node (design notes, bias budget).
+     - ``cal`` bench, row ``bias_trim``
    * - L5
      - The ramp copy runs at 0.76 to 1.1 V of Vsd against the master diode's 0.26 V, so every OTA
        line ends low at fast.
      - moderate
      - A cascoded copy was built and measured (copy over master 1.0067 at fast) but not adopted,
        because it moved the worst bias error to 6.9% at slow (design notes, failure 44).
-     - ``cal`` bench, rows ``ramp_charge`` and ``bias_trim`` (pending)
+     - ``cal`` bench, rows ``ramp_charge`` (pending) and ``bias_trim``
    * - L6
      - The ramp node's parasitic capacitance adds 0.3 to 1.1% to C_cal.
      - moderate

@@ -12,6 +12,49 @@ unit, and its bench loads it with 52 Cu (a third more, as before). On that load 
 the slot at 6 Iu and for 33.4 to 33.5% at 7 Iu (settle bench, slow and tt, bias 6% low). H4 and H5
 slew for 28.7 to 29.6% at 4 Iu (hd_settle_small bench), against 38 to 39.5% at 3 Iu.
 
+**Bias budget.** After calibration every OTA's supply current must lie within 6% of its multiple of
+C_cal·vref/T (row bias_trim). The cal bench reads the supply current, which the two folding sources
+set at 2 nt Iu. The tail reaches it only through the fold node, so the tail's 1.5% at slow
+(failure 45) is not part of this row. The error is budgeted as the trim step, a systematic error and
+the mirror mismatch between the ramp copy and each OTA's sources:
+
+| part | slow | tt | fast |
+|---|---|---|---|
+| LSB at the usual code (22, 17 and 5) | 1.9% | 2.1% | 2.8% |
+| trim step, half an LSB | 0.95% | 1.05% | 1.4% |
+| systematic, copy to sources | -0.37% | -0.45% | +0.35% |
+| systematic, charge lost or gained on C_cal | +0.2% | +0.4% | -1.1% |
+| mismatch, 3 sigma, ramp copy to vbn copy | 1.9% | 1.6% | 1.4% |
+| mismatch, 3 sigma, vbn diode to the vbp line's sink | 3.5% | 2.9% | 2.2% |
+| mismatch, 3 sigma, vbp diode to the sources (nt = 3) | 2.4% | 2.3% | 2.1% |
+| mismatch, 3 sigma, all three | 4.7% | 4.0% | 3.3% |
+| sum of the trim step, the systematic error and the mismatch | 5.8% | 5.1% | 5.5% |
+| decision spread beyond the half LSB, 3 sigma | 3.2% | 2.6% | 1.8% |
+| sum with the decision spread added to the mismatch in quadrature | 6.8% | 5.9% | 5.9% |
+
+The mismatch rows come from the kit's mismatch model (Vth 3.9 mV·um for NMOS and 2.2 mV·um for PMOS,
+width 4 nm per device) and gm/Id at each corner (vbr units 22, 19 and 16 /V at slow, tt and fast,
+vbn units 27, 22 and 16 /V, vbp units 9.6, 8.6 and 7.5 /V). The vbp units are 0.3u wide, so the width
+spread adds about 0.45% to the sources' share. The systematic rows are the cal bench's run
+without mismatch. The decision spread is the part of the seeds' final copy error beyond half an LSB
+(cal bench before the present sizing, standard deviation 1.2%, 1.1% and 1.0% at slow, tt and fast).
+It comes from the comparison itself: the ramp level at which a seed's comparator flips ranges from
+-13 to +17 mV around vref. Taken at a full 3 sigma it leaves slow without margin, so the comparator
+is the next lever. The vbn diode against the vbp line's sink is the largest mismatch share. It cannot
+grow at the same current without moving vbn away from the tails' own units (failure 50).
+
+Two sizes follow from the budget. The vbn copy is eight strings of the ramp copy's form (320 um²),
+which takes its share at slow from 2.3 to 1.9%. The vbp line's cascode is 26u long, so that sinkp
+sits at vbn at fast, and the copy-to-sources error there falls from +2.5 to +0.35%.
+
+The ten seeds give these worst errors (cal bench, with the temperature of each corner):
+
+| corner | before | now | ramp_charge before | ramp_charge now |
+|---|---|---|---|---|
+| slow, -40 C | 6.02% | 3.24% | 0.17% | 0.19% |
+| tt, 27 C | 3.55% | 2.21% | 0.33% | 0.37% |
+| fast, 125 C | 3.63% | 2.59% | 1.08% | 1.08% |
+
 **Noise.** The output noise is an estimate from .noise, with every cell simulated static in both of
 its slots (noise bench). The folding sources of the OTA are long, narrow fingers in strong
 inversion (0.3u/15u, gm/I near 8.6 /V at tt instead of 19 /V), which lowers the OTA's noise factor at
@@ -300,3 +343,20 @@ filter still simulates the schematic with its wire loads.
     imaster flat after 100 us, so the creep is elsewhere. The likely place is the OTAs' common-mode
     feedback nodes, which float on their capacitors while the clock is held under reset and drift
     with leakage. The row is listed in signoff/pending.
+50. **Larger vbn mirrors moved the tails.** With the vbn diode and the vbp line's sink built as eight
+    2u/40u strings (640 um² each, half the mismatch), vbn rose by 0.8 mV at tt and 1.3 mV at slow,
+    because a string needs slightly more Vgs than one 2u/20u unit. The tails, which are single units,
+    then carried 1.7% more at tt and 3.6% more at slow (operating point at the target Iu). Only the
+    vbn copy became strings, of the ramp copy's own form, and the NMOS pair keeps 160 um².
+51. **A stacked vbp diode shifted the sources by -1.2%.** Eight 0.3u/30u strings (72 um², 2.4u per
+    device) would cut the diode's share of the mismatch from 0.8% to 0.6% at slow. The sources then
+    carried 1.2 to 1.3% less against the copy at slow and tt and 0.5% less at fast, because the
+    string's lower half works at less Vsd than a source, and a 14u lower half overshot to -4.6%. The
+    diode stays one row of 0.3u/15u units.
+52. **A larger comparator latch did not narrow the decision spread.** With the latch pairs at 2u/0.5u
+    instead of 1u/0.13u, the flip levels of the ten slow seeds still ranged from -13 to +11 mV
+    (cal bench), so the spread does not come from the latch's threshold mismatch. The latch is back at
+    its old size, and the cause is open.
+53. **The larger vbn copy slows vbr.** Its 320 um² of gate raised the worst drift of the copy current
+    within a window from 0.30 to 0.55% at tt (the second window, one cycle after the 8 LSB step), and
+    ramp_charge there from 0.33 to 0.37%. The bias error gained more than this costs.
