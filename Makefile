@@ -26,19 +26,15 @@ rtl: build/cal_sar/cal_sar.vvp
 build/cal_sar/cal_sar.vvp: rtl/cal_sar.sv scripts/build_sar.sh
 	scripts/build_sar.sh
 
-# Drawn half-delay cell and its LVS schematic
-# The cwire C elements of the schematic are wire-load estimates, which the extraction replaces, so
-# LVS compares against the schematic without them.
+# Drawn half-delay cell
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout:
 	$(KLAYOUT) -r layout/half_delay.py
-	mkdir -p build/layout
-	sed '/^cwire/d' circuits/half_delay.sp > build/layout/half_delay_lvs.sp
 
 build: setup check-design rtl
 
 # Main job: the whole filter at typical
-typical: build
+typical: build layout
 	$(SIGNOFF) sim $(CONFIG) multitone --corner $(CORNER)
 	$(SIGNOFF) sim $(CONFIG) tone --corner $(CORNER)
 
@@ -60,7 +56,7 @@ count:
 
 # One bench at one corner
 BENCH ?= tone
-sim: build
+sim: build layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pending:

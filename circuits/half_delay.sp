@@ -48,14 +48,4 @@ xresetoutn outn midn se sen vdd vss tgate wn=0.3u wp=0.6u l=0.3u        $ outer 
 xresetinn midn vgp se sen vdd vss tgate wn=0.3u wp=0.6u l=0.3u          $ inner half; sees almost no Vds when open, so it leaks little into the virtual ground
 xtien midn vcm sen se vdd vss tgate wn=0.3u wp=0.6u l=0.3u              $ holds the middle node at vcm while the T-switch is open
 
-* estimated wire loads
-* These C elements are layout estimates, not devices: about 10 fF of routing on each virtual
-* ground, 20 fF on each output, and 4% of Ci as the MIM bottom plate to substrate.
-cwirevgp vgp vss 10f
-cwirevgn vgn vss 10f
-cwireoutp outp vss 20f
-cwireoutn outn vss 20f
-cwireplatep platep vss 35f
-cwireplaten platen vss 35f
-
 .ends half_delay

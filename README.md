@@ -86,18 +86,27 @@ The H1 to H3 cell is drawn from the kit's PCells by `layout/half_delay.py` (276 
 and signed off alone by `signoff/half_delay.toml`: zero errors in the kit's KLayout DRC deck, an LVS
 match of 112 devices, and its extraction (1,139 fF of wiring) on 52 Cu per side with the bias 6% low,
 whose last microsecond moves 0.0080% at fast (extracted, the final clean-clone CI run named below).
-The planted fault, one Ci unit left unconnected, fails LVS. The whole filter still simulates the
-cell's schematic, so the THD row is judged on the schematic (`signoff/pending`, half_delay_layout).
+The planted fault, one Ci unit left unconnected, fails LVS.
+
+The whole filter simulates the extracted cell as well. The `layout` key of half_delay in
+`signoff/atrimscfilter.toml` makes signoff extract and match the GDS in every run and put the flat
+netlist (324 coupling capacitors, 140 MOS with the fingers unmerged) in place of the schematic, which
+now carries no wire-load estimates, so `make layout` must run before any whole-filter bench. The
+results table above predates this. With the extracted cell, the tone bench at fast read a THD of
+-74.6 dB and 52.2 dB of image rejection in 21.1 minutes of CPU. The settle bench read a
+common-mode shift of 2.53 mV at slow (5.30 mV on the schematic), and the noise estimate at tt was
+324.2 uVrms at 27 C and 384.8 uVrms at 125 C.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice, Icarus and the
 `signoff` command are part of the machine; the Makefile makes a Python virtual environment):
 
-    make typical      # design the coefficients, build the search, simulate the whole filter at tt
+    make typical      # design the coefficients, build the search, draw the half-delay cell, simulate the whole filter at tt
     make test         # pytest, then the whole sign-off
 
-`make test` runs `signoff run signoff/atrimscfilter.toml` (the whole filter on its schematic) and
+`make test` runs `signoff run signoff/atrimscfilter.toml` (the whole filter, with the extracted
+half-delay cell) and
 `signoff run signoff/half_delay.toml` (the drawn half-delay cell: DRC, LVS, its extraction on its real
 load and the planted layout fault). The project needs the `signoff` command,
 and only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
@@ -109,7 +118,7 @@ Other targets:
 |---|---|
 | `make design` | fits and quantizes the filter, writes `design/coefficients.json` and the three summers |
 | `make rtl` | compiles the search for ngspice's d_cosim (`build/cal_sar/cal_sar.vvp`) |
-| `make layout` | draws the half-delay cell with KLayout (`build/layout/half_delay.gds`) and writes its LVS schematic |
+| `make layout` | draws the half-delay cell with KLayout (`build/layout/half_delay.gds`) |
 | `make count` | counts the devices of the whole circuit |
 | `make sim BENCH=cal CORNER=slow` | runs one bench at one corner while designing |
 

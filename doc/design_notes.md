@@ -90,10 +90,13 @@ unknowns or a badly conditioned set of frequencies.
 PCells, at the schematic's fixed sizes (nt = 7), 276 by 149 um. Ci of both sides is one
 common-centroid array of 7u units in columns ABBAABBA with a ring of 26 dummies tied to vss, the
 input pair is interdigitated in one row (seven fingers a side cannot share one centroid there), and
-the mirror devices of one unit size sit side by side. LVS compares the layout with the schematic
-without its estimated wire loads (the cwire C elements), which the extraction replaces, and the cell
-is signed off alone in signoff/half_delay.toml with its extraction on 52 Cu per side. The whole
-filter still simulates the schematic with its wire loads.
+the mirror devices of one unit size sit side by side. The schematic carries no wire-load estimates,
+since the extraction supplies them, and LVS compares the layout with it directly. The cell is signed
+off alone in signoff/half_delay.toml with its extraction on 52 Cu per side. In the whole filter its
+`layout` key makes signoff extract the GDS, match it and simulate the extracted netlist (flat,
+324 coupling capacitors, 140 MOS of which 40 are charge-injection dummies) in every bench that
+instances half_delay. The stability bench keeps its own copy of the cell's loop with estimated
+wire loads, because it breaks the loop inside the cell.
 
 ## Block interfaces
 
@@ -268,7 +271,10 @@ filter still simulates the schematic with its wire loads.
 43. **Output common mode at the largest swing shifts 5.3 mV at slow** (settle bench, row
     hd_cm_swing, 5 mV allowed) with the new folding sources, against 3.5 mV before. The PMOS
     cascode keeps only 22 mV over its saturation voltage at the top of the range (0.75 V at slow),
-    so the upper output's resistance drops. Open, listed in signoff/pending.
+    so the upper output's resistance drops. With the extracted cell in place of the schematic and
+    its wire estimates, the shift reads 2.53 mV at slow (1.51 mV at tt, 0.59 mV at fast), so the
+    row is met. The output common mode at vcm hardly moves (7.17 to 6.77 mV at slow), while at the
+    largest swing it rises from 1.87 to 4.24 mV, closer to its value at vcm.
 44. **A cascoded ramp copy was not adopted.** Holding the ramp copy's drain at the master's level
     took ramp_charge to 0.19% at tt and 0.40% at fast (the rest is drain-edge leakage at 125 C), but
     the cal bench's worst bias error rose to 6.90% at slow and 6.58% at fast, because the copy's old
