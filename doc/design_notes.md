@@ -133,10 +133,13 @@ unknowns or a badly conditioned set of frequencies.
 PCells, at the schematic's fixed sizes (nt = 7), 276 by 149 um. Ci of both sides is one
 common-centroid array of 7u units in columns ABBAABBA with a ring of 26 dummies tied to vss, the
 input pair is interdigitated in one row (seven fingers a side cannot share one centroid there), and
-the mirror devices of one unit size sit side by side. LVS compares the layout with the schematic
-without its estimated wire loads (the cwire C elements), which the extraction replaces, and the cell
-is signed off alone in signoff/half_delay.toml with its extraction on 52 Cu per side. The whole
-filter still simulates the schematic with its wire loads.
+the mirror devices of one unit size sit side by side. The schematic carries no wire-load estimates,
+since the extraction supplies them, and LVS compares the layout with it directly. The cell is signed
+off alone in signoff/half_delay.toml with its extraction on 52 Cu per side. In the whole filter its
+`layout` key makes signoff extract the GDS, match it and simulate the extracted netlist (flat,
+324 coupling capacitors, 140 MOS of which 40 are charge-injection dummies) in every bench that
+instances half_delay. The stability bench keeps its own copy of the cell's loop with estimated
+wire loads, because it breaks the loop inside the cell.
 
 ## Block interfaces
 
@@ -313,12 +316,16 @@ filter still simulates the schematic with its wire loads.
     hd_cm_swing, 5 mV allowed) with the new folding sources, against 3.5 mV before. The output common
     mode sits 7.2 mV above vcm with the input at vcm and 1.9 mV above it after ten hold slots at
     0.21 V per side, while cmfb moves by only 0.3 mV, so the shift is in the charge that the sense
-    capacitors keep, not in the sinks' operating point. Three attempts, each a settle run at slow:
-    the first cut with complementary join switches read 5.30 mV; giving the PMOS cascodes 25 mV more
-    headroom (vcp replica's bottom device at 17.5 um) read 5.29 mV, so the cascode is not the cause;
-    join NMOS sized as the PMOS (0.3u/0.3u) to balance their channel charge read 5.42 mV, so the
-    switches' charge is not the cause either. The row stays listed with 5.29 mV, and the design
-    keeps the first cut.
+    capacitors keep, not in the sinks' operating point. Three attempts on the schematic, each a
+    settle run at slow: the first cut with complementary join switches read 5.30 mV; giving the PMOS
+    cascodes 25 mV more headroom (vcp replica's bottom device at 17.5 um) read 5.29 mV, so the
+    cascode is not the cause; join NMOS sized as the PMOS (0.3u/0.3u) to balance their channel
+    charge read 5.42 mV, so the switches' charge is not the cause either. The design keeps the first
+    cut. With the extracted cell in place of the schematic and its wire estimates, the shift reads
+    2.53 mV at slow (1.51 mV at tt, 0.59 mV at fast), so the row is met: the common mode at vcm
+    hardly moves (7.17 to 6.77 mV at slow), while at the largest swing it rises from 1.87 to
+    4.24 mV, closer to its value at vcm. The schematic's six wire estimates had put the charge
+    balance of the outputs and virtual grounds off by more than the drawn wiring does.
 44. **A cascoded ramp copy was not adopted.** Holding the ramp copy's drain at the master's level
     took ramp_charge to 0.19% at tt and 0.40% at fast (the rest is drain-edge leakage at 125 C), but
     the cal bench's worst bias error rose to 6.90% at slow and 6.58% at fast, because the copy's old
