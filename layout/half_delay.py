@@ -315,13 +315,13 @@ bar([casn], "outn", row4 + 1.5)
 
 clocks = ["s", "sn", "se", "sen", "h", "hn"]
 cursor = row4 + 2.0 + 0.85
-cursor = channel("c4", cursor, ["vdd", "vbp", "vcp", "vss"] + clocks, height=11.0)
+cursor = channel("c4", cursor, ["vdd", "vbp", "vcp", "vss"] + clocks + ["rst"], height=11.8)
 ntap4 = tie("n", -1.0, 245.0, row4 + 3.6, "vdd")
 rect("NWell", -1.6, row4 - 1.2, 245.6, row4 + 4.6)
 for x in (-0.5, 100.0):
     tie_drop(x, ntap4, "vdd", "c4")
-ptap4 = tie("p", -1.0, 64.0, cursor - 2.4, "vss")
-for x in (-0.5, 63.5):
+ptap4 = tie("p", -1.0, 69.0, cursor - 2.4, "vss")
+for x in (-0.5, 68.5):
     tie_drop(x, ptap4, "vss", "c4")
 cursor += 0.6
 
@@ -379,10 +379,15 @@ columns = []  # (nmos size, pmos size, left net, right net, nmos gate, pmos gate
 for a, b, on, off in switches:
     columns += [("dummy_n", "dummy_p", a, a, off, on), ("switch_n", "switch_p", a, b, on, off),
                 ("dummy_n", "dummy_p", b, b, off, on)]
+# CMFB switches and the reset ties on rst
+# Draw the cmfb tie beside the vbn switches with vbn on its left. The vbn track runs beside vgp in
+# the middle channel, and this keeps it from growing any longer.
 columns += [("cmfb_n", "cmfb_p", "botrp", "vcm", "s", "sn"), ("cmfb_n", "cmfb_p", "botrn", "vcm", "s", "sn"),
             ("cmfb_n", "cmfb_p", "botrp", "outp", "h", "hn"), ("cmfb_n", "cmfb_p", "botrn", "outn", "h", "hn"),
             ("cmfb_n", None, "toprp", "vbn", "s", None), ("cmfb_n", None, "toprn", "vbn", "s", None),
-            ("cmfb_n", None, "toprp", "cmfb", "h", None), ("cmfb_n", None, "toprn", "cmfb", "h", None)]
+            ("cmfb_n", None, "vbn", "cmfb", "rst", None),
+            ("cmfb_n", None, "toprp", "cmfb", "h", None), ("cmfb_n", None, "toprn", "cmfb", "h", None),
+            ("cmfb_n", None, "outp", "vcm", "rst", None), ("cmfb_n", None, "outn", "vcm", "rst", None)]
 
 row5 = cursor
 middle_nets = ["inp", "platep", "outp", "midp", "midn", "outn", "platen", "inn", "botrp", "toprp", "cmfb",
@@ -566,7 +571,7 @@ tracks()
 
 # Port labels on the tracks
 ports = {"inp": "c5", "inn": "c5", "outp": "c5", "outn": "c5", "vcm": "c5", "s": "c4", "sn": "c4", "se": "c4",
-         "sen": "c4", "h": "c4", "hn": "c4", "vbn": "c1", "vbp": "c4", "vcn": "c2", "vcp": "c4", "vdd": "c4", "vss": "c0"}
+         "sen": "c4", "h": "c4", "hn": "c4", "rst": "c4", "vbn": "c1", "vbp": "c4", "vcn": "c2", "vcp": "c4", "vdd": "c4", "vss": "c0"}
 for net, where in ports.items():
     label("Metal4", min(landings[(where, net)]), channels[where][net], net)
 

@@ -82,19 +82,19 @@ at tt, which settles within 2% only after 478 us.
 
 ![half-delay cell layout](doc/half_delay_layout.png)
 
-The H1 to H3 cell is drawn from the kit's PCells by `layout/half_delay.py` (276 by 149 um, 41,031 um2)
+The H1 to H3 cell is drawn from the kit's PCells by `layout/half_delay.py` (276 by 149 um, 41,252 um2)
 and signed off alone by `signoff/half_delay.toml`: zero errors in the kit's KLayout DRC deck, an LVS
-match of 112 devices, and its extraction (1,139 fF of wiring) on 52 Cu per side with the bias 6% low,
-whose last microsecond moves 0.0080% at fast (extracted, the final clean-clone CI run named below).
+match of 115 devices, and its extraction (1,152 fF of wiring) on 52 Cu per side with the bias 6% low,
+whose last microsecond moves 0.0090% at fast.
 The planted fault, one Ci unit left unconnected, fails LVS.
 
 The whole filter simulates the extracted cell as well. The `layout` key of half_delay in
 `signoff/atrimscfilter.toml` makes signoff extract and match the GDS in every run and put the flat
-netlist (324 coupling capacitors, 140 MOS with the fingers unmerged) in place of the schematic, which
+netlist (337 coupling capacitors, 143 MOS with the fingers unmerged) in place of the schematic, which
 now carries no wire-load estimates, so `make layout` must run before any whole-filter bench. The
 results table above predates this. With the extracted cell, the tone bench at fast read a THD of
 -74.6 dB and 52.2 dB of image rejection in 21.1 minutes of CPU. The settle bench read a
-common-mode shift of 2.53 mV at slow (5.30 mV on the schematic), and the noise estimate at tt was
+common-mode shift of 2.55 mV at slow (5.30 mV on the schematic), and the noise estimate at tt was
 324.2 uVrms at 27 C and 384.8 uVrms at 125 C.
 
 ## Use

@@ -133,13 +133,15 @@ unknowns or a badly conditioned set of frequencies.
 PCells, at the schematic's fixed sizes (nt = 7), 276 by 149 um. Ci of both sides is one
 common-centroid array of 7u units in columns ABBAABBA with a ring of 26 dummies tied to vss, the
 input pair is interdigitated in one row (seven fingers a side cannot share one centroid there), and
-the mirror devices of one unit size sit side by side. The schematic carries no wire-load estimates,
-since the extraction supplies them, and LVS compares the layout with it directly. The cell is signed
-off alone in signoff/half_delay.toml with its extraction on 52 Cu per side. In the whole filter its
-`layout` key makes signoff extract the GDS, match it and simulate the extracted netlist (flat,
-324 coupling capacitors, 140 MOS of which 40 are charge-injection dummies) in every bench that
-instances half_delay. The stability bench keeps its own copy of the cell's loop with estimated
-wire loads, because it breaks the loop inside the cell.
+the mirror devices of one unit size sit side by side. The three reset switches of the common-mode
+feedback sit with its other switches, and the rst track stays in the clock channel below them, where
+the extraction finds no coupling from it to either virtual ground. The schematic carries no
+wire-load estimates, since the extraction supplies them, and LVS compares the layout with it
+directly. The cell is signed off alone in signoff/half_delay.toml with its extraction on 52 Cu per
+side. In the whole filter its `layout` key makes signoff extract the GDS, match it and simulate the
+extracted netlist (flat, 337 coupling capacitors, 143 MOS of which 40 are charge-injection dummies)
+in every bench that instances half_delay. The stability bench keeps its own copy of the cell's loop
+with estimated wire loads, because it breaks the loop inside the cell.
 
 ## Block interfaces
 
