@@ -324,7 +324,8 @@ with estimated wire loads, because it breaks the loop inside the cell.
     cascode is not the cause; join NMOS sized as the PMOS (0.3u/0.3u) to balance their channel
     charge read 5.42 mV, so the switches' charge is not the cause either. The design keeps the first
     cut. With the extracted cell in place of the schematic and its wire estimates, the shift reads
-    2.53 mV at slow (1.51 mV at tt, 0.59 mV at fast), so the row is met: the common mode at vcm
+    2.53 mV at slow (1.51 mV at tt, 0.59 mV at fast; 2.55 mV at slow with the reset switches
+    drawn), so the row is met: the common mode at vcm
     hardly moves (7.17 to 6.77 mV at slow), while at the largest swing it rises from 1.87 to
     4.24 mV, closer to its value at vcm. The schematic's six wire estimates had put the charge
     balance of the outputs and virtual grounds off by more than the drawn wiring does.
@@ -350,7 +351,9 @@ with estimated wire loads, because it breaks the loop inside the cell.
     last 8 us (hd_drawn bench), against under 0.1 uV for the schematic, so the tail at fast reads
     0.0080% of its 0.01% limit. The virtual grounds couple unevenly (vgp 6.9 fF to vbn against
     0.15 fF on vgn). Moving the vbn track away from vgp put vgp next to the clock wiring and made
-    the drift worse (116 uV at fast), so it was reverted. The cause is open.
+    the drift worse (116 uV at fast), so it was reverted. The cause is open. With the larger vbn copy
+    the tail at fast reads 0.0086%, and the three reset switches of the common-mode feedback add
+    their junction leakage at 125 C, for 0.0090% (hd_drawn bench, extracted, vgp 7.0 fF to vbn).
 49. **The whole circuit's supply current under reset crept at tt.** After the 5 us ramp it rose
     by 4% (3.50 to 3.65 uA) over about 1 ms, so the startup bench read 478 us against 200 us for
     startup_lines. Under reset the slot divider stops with slot B on, so the cmfb nodes of H1, H3
