@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/atrimscfilter.toml
 CORNER ?= tt
 
-.PHONY: setup design check-design rtl layout build typical test pytest signoff pending count sim clean
+.PHONY: setup design check-design rtl layout build typical test pytest signoff pending count sim crossings clean
 
 # Python environment
 setup: .venv/.stamp
@@ -62,6 +62,11 @@ count:
 BENCH ?= tone
 sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Short benches at the crossings of the ranges, outside CI
+CROSSING_JOBS ?= 2
+crossings: build
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS)
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true
