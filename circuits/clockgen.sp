@@ -16,13 +16,13 @@ xnorb eb_i qa da_long vdd vss sg13g2_nor2_1
 * An inverter slewing into a MIM capacitor gives the delay in two stages where a chain of kit delay
 * cells needs ten, and each fast stage costs the whole-circuit transient about ten time steps.
 xda1 da1n ea_i vdd vss sg13g2_inv_1
-xcda1 da1n vss cap_cmim w=16u l=16u                 $ 0.38 pF: short tap, 1 ns or more ahead at fast
+xcda1 da1n vss cap_cmim w=17u l=17u                 $ 0.43 pF: short tap, 1 ns or more ahead at ff and -40 C
 xda2 da_short da1n vdd vss sg13g2_inv_1
 xda3 da3n da_short vdd vss sg13g2_inv_1
 xcda3 da3n vss cap_cmim w=28u l=28u                 $ 1.2 pF: long tap, 2 ns or more of gap at fast
 xda4 da_long da3n vdd vss sg13g2_inv_1
 xdb1 db1n eb_i vdd vss sg13g2_inv_1
-xcdb1 db1n vss cap_cmim w=16u l=16u                 $ as xcda1
+xcdb1 db1n vss cap_cmim w=17u l=17u                 $ as xcda1
 xdb2 db_short db1n vdd vss sg13g2_inv_1
 xdb3 db3n db_short vdd vss sg13g2_inv_1
 xcdb3 db3n vss cap_cmim w=28u l=28u                 $ as xcda3

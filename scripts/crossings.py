@@ -241,10 +241,11 @@ def main(argv=None):
             returncode, seconds = simulate(corner, bench)
             with lock:
                 done += 1
+                count = done
             results = judge_run(config, corner, bench)
             missed = [result["row"]["name"] for result in results if not result["met"]]
             verdict = "missed " + ", ".join(missed) if missed else "met"
-            print(f"crossings: [{done}/{total}] {bench} at {corner['name']}: exit {returncode}, "
+            print(f"crossings: [{count}/{total}] {bench} at {corner['name']}: exit {returncode}, "
                   f"{seconds:.0f} s, {verdict}", flush=True)
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
