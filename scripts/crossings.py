@@ -171,6 +171,7 @@ def write_doc(config, stamp):
         f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
         f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |" for corner in runs)
     miss_text = "\n".join(misses) if misses else "Every row is met at every crossing."
+    rerun_text = "".join(f", with {rerun}" for rerun in stamp.get("reruns", []))
     text = f"""# Crossings of the supply and temperature ranges
 
 The locked corners pair the slow transistors with low supply and cold, and the fast ones with high
@@ -179,7 +180,7 @@ resistors against the MOS corner. Each block's short testbench is run once at ea
 to its own rows, with the same limits as in the sign-off. The whole-circuit testbenches (tone and
 multitone) are not run here.
 
-These are schematic runs of commit {stamp['commit']}, made on {stamp['date']} with {stamp['signoff']}.
+These are schematic runs of commit {stamp['commit']}, made on {stamp['date']} with {stamp['signoff']}{rerun_text}.
 They are outside CI, and `make crossings` repeats them (about {stamp['minutes']:.0f} minutes with
 {stamp['jobs']} testbenches at a time). Figures and results are the sign-off's own, read from each run's table. The
 calibration testbench runs two mismatch samples for the bias trim row, the fewest the sign-off takes,
@@ -256,7 +257,10 @@ def main(argv=None):
             if stamp_file.is_file():
                 previous = json.loads(stamp_file.read_text())
                 if previous["commit"] != stamp["commit"]:
-                    previous["commit"] += f" (reruns at {stamp['commit']})"
+                    benches = " and ".join(args.bench or ["some testbenches"])
+                    crossing_names = f" at {' and '.join(args.corner)}" if args.corner else ""
+                    reruns = previous.setdefault("reruns", [])
+                    reruns.append(f"{benches}{crossing_names} rerun at {stamp['commit']} on {stamp['date']}")
                 stamp = previous
         stamp_file.write_text(json.dumps(stamp))
 
