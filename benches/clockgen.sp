@@ -4,7 +4,9 @@ clock generator gaps
 * supply and inputs
 * a 1 us clock keeps the fine time step affordable; the gaps are gate delays and do not scale with the period
 .param tper=0.4u
-vdd vdd 0 {vdd}
+* Ramp the supply from zero, because a standing supply leaves ngspice to find the operating point
+* of the divider and the delay loops, which fails at ss and -40 C for some tap sizes.
+vdd vdd 0 pwl(0 0 20n {vdd})
 vclk clk_src 0 pulse(0 {vdd} 0 20n 20n {tper/2-20n} {tper})
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 0.1u 0 0.105u {vdd})

@@ -112,6 +112,7 @@ Other targets:
 | `make layout` | draws the half-delay cell with KLayout (`build/layout/half_delay.gds`) and writes its LVS schematic |
 | `make count` | counts the devices of the whole circuit |
 | `make sim BENCH=cal CORNER=slow` | runs one bench at one corner while designing |
+| `make crossings` | runs the blocks' short benches at the crossings of the supply and temperature ranges, outside CI, and writes `doc/crossings.md` |
 
 ## Layout of the repository
 
@@ -122,8 +123,8 @@ Other targets:
 | `layout/` | the drawing script of the half-delay cell, its picture script and the planted layout fault |
 | `benches/` | ngspice decks |
 | `atrimscfilter/` | filter design, measurements and the noise sum (Python, numpy and scipy) |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | design notes and the design review |
+| `signoff/` | the sign-off configurations (whole filter, drawn half-delay cell, crossings), the locked limits and the pending list |
+| `doc/` | design notes, the design review and the results at the crossings |
 | `tests/` | pytest cases; `tests/cases/` holds inputs that the project wrote |
 
 ## CI
