@@ -8,6 +8,7 @@ import json
 import os
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 import tomllib
@@ -17,6 +18,9 @@ from pathlib import Path
 CONFIG = Path("signoff/crossings.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
+
+# What a run reads; a change elsewhere does not alter its figures
+SOURCES = ["circuits", "benches", "signoff", "atrimscfilter", "rtl", "design"]
 
 BENCHES = ["settle", "hd_settle_small", "stability", "clockgen", "cal_cmp", "cal_leak", "cal",
            "startup", "noise"]
@@ -172,41 +176,41 @@ def write_doc(config, stamp):
         f"{corner.get('res', 'typical')} | {corner.get('cap', 'typical')} |" for corner in runs)
     miss_text = "\n".join(misses) if misses else "Every row is met at every crossing."
     rerun_text = "".join(f", with {rerun}" for rerun in stamp.get("reruns", []))
-    text = f"""# Crossings of the supply and temperature ranges
-
-The locked corners pair the slow transistors with low supply and cold, and the fast ones with high
-supply and heat. The crossings below pair them the other way, and set the MIM capacitors and
-resistors against the MOS corner. Each block's short testbench is run once at each crossing and held
-to its own rows, with the same limits as in the sign-off. The whole-circuit testbenches (tone and
-multitone) are not run here.
-
-These are schematic runs of commit {stamp['commit']}, made on {stamp['date']} with {stamp['signoff']}{rerun_text}.
-They are outside CI, and `make crossings` repeats them (about {stamp['minutes']:.0f} minutes with
-{stamp['jobs']} testbenches at a time). Figures and results are the sign-off's own, read from each run's table. The
-calibration testbench runs two mismatch samples for the bias trim row, the fewest the sign-off takes,
-and nominal devices for its other rows. The noise row is set at typical only in the specification, so
-at the crossings it is shown for information.
-
-| Crossing | MOS | Supply, V | Temperature, C | Resistors | MIM capacitors |
-|---|---|---|---|---|---|
-{corner_rows}
-
-## Misses
-
-{total_missed} of {total_rows} rows are missed.
-
-{miss_text}
-
-## Results
-
-{chr(10).join(s + chr(10) for s in sections)}"""
+    design = ("The locked corners pair the slow transistors with low supply and cold, and the fast ones "
+              "with high supply and heat. The crossings below pair them the other way, and set the MIM "
+              "capacitors and resistors against the MOS corner. Each block's short testbench is run once "
+              "at each crossing and held to its own rows, with the same limits as in the sign-off. The "
+              "whole-circuit testbenches (tone and multitone) are not run here.")
+    runs_made = (f"These are schematic runs of commit {stamp['commit']}, made on {stamp['date']} with "
+                 f"{stamp['signoff']}{rerun_text}. They are outside CI, and `make crossings` repeats them "
+                 f"(about {stamp['minutes']:.0f} minutes with {stamp['jobs']} testbenches at a time). Figures "
+                 "and results are the sign-off's own, read from each run's table. The calibration testbench "
+                 "runs two mismatch samples for the bias trim row, the fewest the sign-off takes, and nominal "
+                 "devices for its other rows. The noise row is set at typical only in the specification, so "
+                 "at the crossings it is shown for information.")
+    text = "\n\n".join([
+        "# Crossings of the supply and temperature ranges",
+        textwrap.fill(design, 100),
+        textwrap.fill(runs_made, 100),
+        "| Crossing | MOS | Supply, V | Temperature, C | Resistors | MIM capacitors |\n"
+        "|---|---|---|---|---|---|\n" + corner_rows,
+        "## Misses",
+        f"{total_missed} of {total_rows} rows are missed.",
+        miss_text,
+        "## Results",
+        *sections])
     DOC.write_text(text.rstrip() + "\n")
     print(f"crossings: wrote {DOC}, {total_missed} of {total_rows} rows missed")
 
 
 def stamp_of_run(jobs, minutes):
-    commit = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+    """Commit of the simulated sources, taken before the runs start."""
+    commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"],
                             capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    if changed:
+        commit += " with uncommitted changes"
     version = subprocess.run(["signoff", "--version"], capture_output=True, text=True).stdout.strip()
     return {"commit": commit, "date": datetime.date.today().isoformat(), "signoff": version,
             "jobs": jobs, "minutes": minutes}
@@ -230,6 +234,7 @@ def main(argv=None):
     # Run every bench at every crossing
     if not args.report:
         OUT.mkdir(parents=True, exist_ok=True)
+        stamp = stamp_of_run(args.jobs, 0)
         start = time.monotonic()
         total = len(runs)
         done = 0
@@ -251,7 +256,7 @@ def main(argv=None):
 
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(one, runs))
-        stamp = stamp_of_run(args.jobs, (time.monotonic() - start) / 60)
+        stamp["minutes"] = (time.monotonic() - start) / 60
         if args.bench or args.corner:
             # Keep the stamp of the full run; a partial rerun only adds its commit
             if stamp_file.is_file():
