@@ -15,12 +15,12 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-CONFIG = Path("signoff/crossings.toml")
+CONFIG = Path("scripts/crossings.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 
 # What a run reads; a change elsewhere does not alter its figures
-SOURCES = ["circuits", "benches", "signoff", "atrimscfilter", "rtl", "design"]
+SOURCES = ["circuits", "benches", "signoff", "atrimscfilter", "rtl", "design", "layout", "scripts/crossings.toml"]
 
 BENCHES = ["settle", "hd_settle_small", "stability", "clockgen", "cal_cmp", "cal_leak", "cal",
            "startup", "noise"]

@@ -132,7 +132,8 @@ Other targets:
 | `layout/` | the drawing script of the half-delay cell, its picture script and the planted layout fault |
 | `benches/` | ngspice decks |
 | `atrimscfilter/` | filter design, measurements and the noise sum (Python, numpy and scipy) |
-| `signoff/` | the sign-off configurations (whole filter, drawn half-delay cell, crossings), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (whole filter, drawn half-delay cell), the locked limits and the pending list |
+| `scripts/` | build and bench helpers, and the crossings' configuration and runner, which CI does not run |
 | `doc/` | design notes, the design review and the results at the crossings |
 | `tests/` | pytest cases; `tests/cases/` holds inputs that the project wrote |
 
