@@ -6,7 +6,10 @@ calibration of the bias against c_cal
 .include circuits/strongarm.sp
 .include circuits/cal_sar.sp
 .include circuits/ota.sp
-.option num_threads=1 method=gear reltol=1e-4
+* Restore trtol, which d_cosim lowers to 1, and use the whole-circuit benches' abstol and chgtol.
+* Without them a seed could stop with a time step too small while the comparator resolved a ramp
+* a few mV from vref.
+.option num_threads=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7
 .param period=15.625u
 
 * supply and stimulus

@@ -25,8 +25,8 @@ xmaster imaster vbr vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u p
 xtie imaster vbr vss rppd w=0.5u l=20u                                                                  $ carries no DC current; about 10 kOhm, so with the line's gate load it filters the DAC's code-change glitches over some 10 ns
 
 * vbn line, 4 Iu
-xcopyn topn vbr vdd vdd sg13_lv_pmos w=16u l=10u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u           $ upper half of eight strings like the ramp copy's, so 320 um2 keeps the match to it near 0.6% at slow
-xcopynl vbn vbr topn vdd sg13_lv_pmos w=16u l=10u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u           $ lower half
+xcopyn topn vbr vdd vdd sg13_lv_pmos w=16u l=10u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u           $ upper half of eight strings like the ramp copy's, so 340 um2 keeps the match to it near 0.6% at slow
+xcopynl vbn vbr topn topn sg13_lv_pmos w=16u l=11.2u ng=8 as=3.34p ad=3.34p ps=21.34u pd=21.34u          $ lower half, in its own well on topn and 1.2u longer, as in the ramp copy; with the well at vdd its drain edges put about 0.8% of the line into vbn at fast
 xdioden vbn vbn vss vss sg13_lv_nmos w=8u l=20u ng=4 as=1.82p ad=1.82p ps=11.82u pd=11.82u            $ four vbn units, 160 um2
 
 * vcn line, 1 Iu through a unit diode and a cascode replica

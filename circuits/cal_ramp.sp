@@ -2,16 +2,33 @@
 .subckt cal_ramp vbr vref window windowb ramp_reset ramp cbot vsrc vdd vss
 
 * ramp copy
-xca1 m1 vbr vsrc vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; vbr unit finger, upper half of string 1
-xca2 drain vbr m1 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lower half, the string is one 2u/20u device
-xcb1 m2 vbr vsrc vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; string 2 upper half
-xcb2 drain vbr m2 vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two strings give W/L 0.2 with 80 um2 of gate
+* Put the lower halves in a well of their own on the midpoint. At 125 C a drain edge leaks from its
+* well about 100 pA per um of width per volt, and on the midpoint that current is part of what the
+* upper halves pass, so it no longer reaches c_cal unmirrored.
+xca1 mid vbr vsrc vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; vbr unit finger, upper half of string 1
+xca2 drain vbr mid mid sg13_lv_pmos w=2u l=11.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; lower half, 1.2u longer because its own well takes away its body effect, so the string still carries what one 2u/20u device does
+xcb1 mid vbr vsrc vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; string 2 upper half
+xcb2 drain vbr mid mid sg13_lv_pmos w=2u l=11.2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; two strings give W/L 0.2 with 85 um2 of gate
+
+* cascode
+* Hold the copy's drain near the master's drain voltage, because the copy otherwise runs at 0.76 to 1.1 V
+* of Vsd against the master's 0.26 V. A still drain also keeps the strings' drain capacitance from
+* taking charge off the ramp, and cuts their drain-edge leakage, which grows with reverse bias.
+xcas steer vcas drain drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L 2 keeps it in weak inversion at 1 Iu, so 0.12 V across it at the ramp's top still holds the copy's drain at slow; well on its source, so its drain edge leaks copy current
+
+* cascode bias
+* The replicas need only a current near 1 Iu, since a factor of two moves the copy's drain by about 2 n UT ln 2.
+xbsrc bias vbr vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 to 2 Iu from 5 um2 of gate, a light load on vbr
+xbdiode bias bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L of a vbn unit
+xbsink vcas bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xbdiode
+xrep rep rep vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one vbr unit as a diode, so rep sits within 25 mV of the master's drain
+xlev vcas vcas rep rep sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica of xcas, well on its source as there
 
 * steering
 * Tie the steering wells to vref, because at vdd their drain junctions leak 90 pA/um into the ramp at fast.
-xsr ramp windowb drain vref sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; pmos, passes 48 nA with vsg near 0.4 V
-xsd dump window drain vref sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; equal to xsr so the copy drain stays put
-xdump dump dump vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one vbn unit, parks the dump near vref/2
+xsr ramp windowb steer vref sg13_lv_pmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; small, since its channel charge and drain edge land on c_cal, and the cascode gives it any Vsg it needs
+xsd dump window steer vref sg13_lv_pmos w=0.3u l=4u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; long, so that steer waits near the ramp's final level and the charge it takes while following the ramp is returned at the next window's start
+xdump dump dump vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one vbn unit, parks the dump below the cascode's limit at slow
 
 * reset
 xrst ramp ramp_reset vss vss sg13_hv_nmos w=0.15u l=0.45u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum thick-oxide device, leaks under 20 pA at fast

@@ -31,7 +31,7 @@ in the last column means that the covering bench is listed in ``signoff/pending`
      - The ramp source drops out of saturation between windows and dumps about 20 fC into C_cal.
      - serious
      - The copy current is steered to a dump node near vref/2 outside the window.
-     - ``cal`` bench, project row ``ramp_charge`` (0.3% target, pending at tt and fast)
+     - ``cal`` bench, project row ``ramp_charge`` (0.3% target)
    * - R4
      - The search rounds down, up to a whole step low.
      - serious
@@ -152,14 +152,18 @@ in the last column means that the covering bench is listed in ``signoff/pending`
      - The ramp copy runs at 0.76 to 1.1 V of Vsd against the master diode's 0.26 V, so every OTA
        line ends low at fast.
      - moderate
-     - A cascoded copy was built and measured (copy over master 1.0067 at fast) but not adopted,
-       because it moved the worst bias error to 6.9% at slow (design notes, failure 44).
-     - ``cal`` bench, rows ``ramp_charge`` (pending) and ``bias_trim``
+     - The copy is cascoded at the master's drain voltage. The error from the copy to the OTAs'
+       sources is now -0.15%, -0.11% and -0.07% at slow, tt and fast (cal bench without mismatch),
+       and bias_trim reads 2.71%, 3.40% and 2.33% over ten seeds (design notes, ramp copy).
+     - ``cal`` bench, rows ``ramp_charge`` and ``bias_trim``
    * - L6
      - The ramp node's parasitic capacitance adds 0.3 to 1.1% to C_cal.
      - moderate
-     - Most of the excess at fast is drain-edge leakage into the ramp, not capacitance. Open with L5.
-     - ``cal`` bench, row ``ramp_charge`` (pending)
+     - Most of the excess at fast was drain-edge leakage of the copy's strings from their well at
+       vdd. Their lower halves now sit in a well on the strings' midpoint, and a long dump switch
+       holds the steer node near the ramp's final level between windows. ramp_charge reads 0.12%,
+       0.18% and 0.05% at slow, tt and fast (design notes, failures 54 to 56).
+     - ``cal`` bench, row ``ramp_charge``; ``cal_leak`` bench, row ``ramp_leak``
    * - L7
      - The output common mode at fast sits about 30 mV under vcm.
      - minor

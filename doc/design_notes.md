@@ -22,38 +22,70 @@ the mirror mismatch between the ramp copy and each OTA's sources:
 |---|---|---|---|
 | LSB at the usual code (22, 17 and 5) | 1.9% | 2.1% | 2.8% |
 | trim step, half an LSB | 0.95% | 1.05% | 1.4% |
-| systematic, copy to sources | -0.37% | -0.45% | +0.35% |
-| systematic, charge lost or gained on C_cal | +0.2% | +0.4% | -1.1% |
+| systematic, copy to sources | -0.15% | -0.11% | -0.07% |
+| systematic, charge lost or gained on C_cal | +0.12% | +0.18% | ±0.05% |
 | mismatch, 3 sigma, ramp copy to vbn copy | 1.9% | 1.6% | 1.4% |
 | mismatch, 3 sigma, vbn diode to the vbp line's sink | 3.5% | 2.9% | 2.2% |
 | mismatch, 3 sigma, vbp diode to the sources (nt = 3) | 2.4% | 2.3% | 2.1% |
 | mismatch, 3 sigma, all three | 4.7% | 4.0% | 3.3% |
-| sum of the trim step, the systematic error and the mismatch | 5.8% | 5.1% | 5.5% |
+| sum of the trim step, the systematic error and the mismatch | 5.7% | 5.1% | 4.8% |
 | decision spread beyond the half LSB, 3 sigma | 3.2% | 2.6% | 1.8% |
-| sum with the decision spread added to the mismatch in quadrature | 6.8% | 5.9% | 5.9% |
+| sum with the decision spread added to the mismatch in quadrature | 6.7% | 5.9% | 5.3% |
 
 The mismatch rows come from the kit's mismatch model (Vth 3.9 mV·um for NMOS and 2.2 mV·um for PMOS,
 width 4 nm per device) and gm/Id at each corner (vbr units 22, 19 and 16 /V at slow, tt and fast,
-vbn units 27, 22 and 16 /V, vbp units 9.6, 8.6 and 7.5 /V). The vbp units are 0.3u wide, so the width
-spread adds about 0.45% to the sources' share. The systematic rows are the cal bench's run
-without mismatch. The decision spread is the part of the seeds' final copy error beyond half an LSB
-(cal bench before the present sizing, standard deviation 1.2%, 1.1% and 1.0% at slow, tt and fast).
-It comes from the comparison itself: the ramp level at which a seed's comparator flips ranges from
--13 to +17 mV around vref. Taken at a full 3 sigma it leaves slow without margin, so the comparator
-is the next lever. The vbn diode against the vbp line's sink is the largest mismatch share. It cannot
-grow at the same current without moving vbn away from the tails' own units (failure 50).
+vbn units 27, 22 and 16 /V, vbp units 9.6, 8.6 and 7.5 /V). The vbp units are 0.3u wide, so the
+width spread adds about 0.45% to the sources' share. The systematic rows are the cal bench's run
+without mismatch. The copy's own error against the target there (-0.23%, +0.49% and -0.32% at slow,
+tt and fast) holds the trim step, the charge row and the comparator's own offset, and the rest of
+the bias error is the copy-to-sources row. The decision spread is the part of the seeds' final copy
+error beyond half an LSB (cal bench before the present sizing, standard deviation 1.2%, 1.1% and
+1.0% at slow, tt and fast). It comes from the comparison itself: the ramp level at which a seed's
+comparator flips ranges from -13 to +17 mV around vref. Taken at a full 3 sigma it leaves slow
+without margin, so the comparator is the next lever. The vbn diode against the vbp line's sink is
+the largest mismatch share. It cannot grow at the same current without moving vbn away from the
+tails' own units (failure 50).
 
-Two sizes follow from the budget. The vbn copy is eight strings of the ramp copy's form (320 um²),
-which takes its share at slow from 2.3 to 1.9%. The vbp line's cascode is 26u long, so that sinkp
-sits at vbn at fast, and the copy-to-sources error there falls from +2.5 to +0.35%.
+Two sizes follow from the budget. The vbn copy is eight strings of the ramp copy's form (320 um²,
+340 um² since the lower halves grew), which takes its share at slow from 2.3 to 1.9%. The vbp
+line's cascode is 26u long, so that sinkp sits at vbn at fast, and the copy-to-sources error there
+falls from +2.5 to +0.35%.
 
-The ten seeds give these worst errors (cal bench, with the temperature of each corner):
+The ten seeds give these worst errors (cal bench, with the temperature of each corner), before these
+two sizes, with them, and with the ramp copy below as well. The worst seed at tt rose to 3.40%
+(seed 9), with the run without mismatch at 0.38%.
 
-| corner | before | now | ramp_charge before | ramp_charge now |
-|---|---|---|---|---|
-| slow, -40 C | 6.02% | 3.24% | 0.17% | 0.19% |
-| tt, 27 C | 3.55% | 2.21% | 0.33% | 0.37% |
-| fast, 125 C | 3.63% | 2.59% | 1.08% | 1.08% |
+| corner | bias_trim before | sized | ramp copy | ramp_charge before | sized | ramp copy |
+|---|---|---|---|---|---|---|
+| slow, -40 C | 6.02% | 3.24% | 2.71% | 0.17% | 0.19% | 0.12% |
+| tt, 27 C | 3.55% | 2.21% | 3.40% | 0.33% | 0.37% | 0.18% |
+| fast, 125 C | 3.63% | 2.59% | 2.33% | 1.08% | 1.08% | 0.05% |
+
+**Ramp copy.** The copy that charges C_cal is cascoded, so that its drain sits near the master's
+drain voltage (0.26 V of Vsd at fast) instead of 0.76 to 1.1 V. The cascode's gate comes from a
+replica of the master diode and of the cascode. At 125 C a sg13_lv_pmos drain edge leaks from its
+well about 110 pA per um of width at 1.2 V of reverse bias, in proportion to the voltage and
+whatever the drain area. A 0.3u sg13_hv_pmos leaks about 1 pA there, and a 2u sg13_lv_pmos finger
+leaks 0.04 pA at tt and 27 C. With their well at vdd, the copy's strings put about 190 pA into the
+ramp at fast, 0.43% of the copy current, which never passed through the mirrored channel. The lower
+halves of the strings therefore sit in a well of their own on the strings' midpoint, where the upper
+halves carry that current, and the vbn copy is built the same way. In its own well a lower half
+loses its body effect, which would raise the string's current by 7%, so the lower halves are 11.2u
+long instead of 10u. With a fixed master current the copy then carries the same as the old string
+at slow, 0.2% more at tt and 1.0% more at fast. At fast the old vbn copy also put about 0.8% of its
+line into vbn through the same leakage.
+
+The steer node, between the cascode and the two steering switches, carries about 6 fF (from the
+change of ramp_charge with its level). In a window it follows the ramp up to vref, and before the
+window the dump switch's Vsg sets its level. The dump switch is 4u long, so that steer waits at
+0.34 V at fast, 0.44 V at tt and 0.51 V at slow, near the 0.5 V where a window leaves it, and the
+charge that steer gives the ramp at a window's start nearly equals what it takes while following
+the ramp. This took ramp_charge at tt from 0.23% to 0.18%. The ramp node's leakage in the hold
+state (cal_leak bench, fast) fell from 8.3 pA to 6.3 pA.
+
+With the cascode, the worst drift of the copy current within a window rose from 0.55% to 0.91% at
+tt and from 1.02% to 1.27% at fast (second window). The copy's falling Vsd over the ramp probably
+offset part of vbr's settling before. The bias_trim figures include its effect.
 
 **Noise.** The output noise is an estimate from .noise, with every cell simulated static in both of
 its slots (noise bench). The folding sources of the OTA are long, narrow fingers in strong
@@ -323,7 +355,7 @@ filter still simulates the schematic with its wire loads.
     took ramp_charge to 0.19% at tt and 0.40% at fast (the rest is drain-edge leakage at 125 C), but
     the cal bench's worst bias error rose to 6.90% at slow and 6.58% at fast, because the copy's old
     error had cancelled about 1% of the OTA lines' own error (4.0% above the master at fast). The
-    lines' error has to be budgeted first.
+    lines' error has to be budgeted first. Once it was, the cascode was adopted (failure 54).
 45. **The OTA tail cascode cannot be screened at slow.** At slow the tail node sits at 0.262 V,
     below vbn (0.277 V), so no cascode with its source held at vbn saturates however wide it is.
     Saturating it needs the bottom device's drain near 0.18 V, which costs about 4.5% of tail current
@@ -370,3 +402,19 @@ filter still simulates the schematic with its wire loads.
 53. **The larger vbn copy slows vbr.** Its 320 um² of gate raised the worst drift of the copy current
     within a window from 0.30 to 0.55% at tt (the second window, one cycle after the 8 LSB step), and
     ramp_charge there from 0.33 to 0.37%. The bias error gained more than this costs.
+54. **The cascoded ramp copy alone left ramp_charge at 0.38% at fast** (cal bench: 0.38% at fast,
+    0.22% at tt and 0.12% at slow, bias_trim 3.24%, 3.18% and 3.12%). With the drain held, the
+    strings' drain edges still leaked about 190 pA from their vdd well at 125 C, because a
+    sg13_lv_pmos drain edge leaks in proportion to its width and reverse bias, not its drain area,
+    and the lower halves' drains still sat 0.3 V below the well. The lower halves now sit in a well
+    on the strings' midpoint (see Ramp copy).
+55. **Lower halves in their own well raised the copy by 7%.** At 10u they lost their body effect,
+    and with a fixed master current the copy carried 6.7% more at tt and 7.3% more at fast. Built
+    the same way in the vbn copy, this held the bias, but the codes at fast fell to 1 to 4 over the
+    seeds (dac_span margin 2 LSB, ramp_charge 0.11%). The lower halves are 11.2u long.
+56. **Cal bench seeds stopped with a time step too small** while the comparator resolved a ramp a
+    few mV from its flip level (fast seed 10 at 273.4 us, slow seed 8 at 132.8 us, and with xtrtol
+    7 alone slow seed 3 at 273.4 us, 3 mV above vref). Newton failed however small the step, and a
+    higher iteration limit did not help. With the whole-circuit benches' abstol (1e-13) and chgtol
+    (1e-16) and xtrtol 7, every seed runs at every corner. A seed that decides within a few mV can
+    change its code with the step control: slow seed 9 read 3.11% and then 1.29%.
