@@ -28,11 +28,11 @@ xoutnn botrn h outn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 xcmfbp toprp h cmfb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ as xvbnp
 xcmfbn toprn h cmfb vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ matches xcmfbp
 
-* settled state under reset: outputs at vcm, cmfb at vbn
-* Under reset the slot divider stops with one phase on, so cmfb would float on the sense capacitors
-* and drift with leakage, railing the outputs and moving the OTA's current for milliseconds. These
-* switches hold the charge that the refresh would give, so the loop starts settled at reset release.
-xrstcm cmfb rst vbn vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum NMOS as xcmfbp: off, it leaks far less than the refresh conductance
+* outputs at vcm under reset
+* Under reset the slot divider stops with one phase on and the OTA outputs would rail, so the
+* folding sources ran in triode and the supply current crept for a millisecond. Held at vcm, the
+* outputs keep every source saturated. cmfb is left free on purpose: tied to vbn, it kept the bias
+* line's start-up overshoot when reset was released early, and the outputs then railed for 0.2 ms.
 xrstop outp rst vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ minimum NMOS: static, so megohms will do even at slow, and the least load on the output
 xrston outn rst vcm vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ matches xrstop
 .ends sc_cmfb

@@ -380,12 +380,9 @@ for a, b, on, off in switches:
     columns += [("dummy_n", "dummy_p", a, a, off, on), ("switch_n", "switch_p", a, b, on, off),
                 ("dummy_n", "dummy_p", b, b, off, on)]
 # CMFB switches and the reset ties on rst
-# Draw the cmfb tie beside the vbn switches with vbn on its left. The vbn track runs beside vgp in
-# the middle channel, and this keeps it from growing any longer.
 columns += [("cmfb_n", "cmfb_p", "botrp", "vcm", "s", "sn"), ("cmfb_n", "cmfb_p", "botrn", "vcm", "s", "sn"),
             ("cmfb_n", "cmfb_p", "botrp", "outp", "h", "hn"), ("cmfb_n", "cmfb_p", "botrn", "outn", "h", "hn"),
             ("cmfb_n", None, "toprp", "vbn", "s", None), ("cmfb_n", None, "toprn", "vbn", "s", None),
-            ("cmfb_n", None, "vbn", "cmfb", "rst", None),
             ("cmfb_n", None, "toprp", "cmfb", "h", None), ("cmfb_n", None, "toprn", "cmfb", "h", None),
             ("cmfb_n", None, "outp", "vcm", "rst", None), ("cmfb_n", None, "outn", "vcm", "rst", None)]
 

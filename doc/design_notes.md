@@ -186,7 +186,7 @@ with estimated wire loads, because it breaks the loop inside the cell.
 | sa, sb (and n) | slot A and slot B phases, non-overlapping |
 | sae, sbe (and n) | early phases for the virtual-ground switches |
 | ma, mb (and n) | output multiplexer, second half of slot A and of slot B |
-| rst | reset of the common-mode feedback, active high (rst_n inverted at the top level): holds every OTA's outputs at vcm and its cmfb at vbn |
+| rst | reset of the common-mode feedback, active high (rst_n inverted at the top level): holds every OTA's outputs at vcm |
 
 ## Failures and fixes
 
@@ -356,8 +356,7 @@ with estimated wire loads, because it breaks the loop inside the cell.
     cascode is not the cause; join NMOS sized as the PMOS (0.3u/0.3u) to balance their channel
     charge read 5.42 mV, so the switches' charge is not the cause either. The design keeps the first
     cut. With the extracted cell in place of the schematic and its wire estimates, the shift reads
-    2.53 mV at slow (1.51 mV at tt, 0.59 mV at fast; 2.55 mV at slow with the reset switches
-    drawn), so the row is met: the common mode at vcm
+    2.53 mV at slow (1.51 mV at tt, 0.59 mV at fast), so the row is met: the common mode at vcm
     hardly moves (7.17 to 6.77 mV at slow), while at the largest swing it rises from 1.87 to
     4.24 mV, closer to its value at vcm. The schematic's six wire estimates had put the charge
     balance of the outputs and virtual grounds off by more than the drawn wiring does.
@@ -384,19 +383,26 @@ with estimated wire loads, because it breaks the loop inside the cell.
     0.0080% of its 0.01% limit. The virtual grounds couple unevenly (vgp 6.9 fF to vbn against
     0.15 fF on vgn). Moving the vbn track away from vgp put vgp next to the clock wiring and made
     the drift worse (116 uV at fast), so it was reverted. The cause is open. With the larger vbn copy
-    the tail at fast reads 0.0086%, and the three reset switches of the common-mode feedback add
-    their junction leakage at 125 C, for 0.0090% (hd_drawn bench, extracted, vgp 7.0 fF to vbn).
+    the tail at fast reads 0.0086% (hd_drawn bench, extracted, with the two output reset switches).
 49. **The whole circuit's supply current under reset crept at tt.** After the 5 us ramp it rose
     by 4% (3.50 to 3.65 uA) over about 1 ms, so the startup bench read 478 us against 200 us for
     startup_lines. Under reset the slot divider stops with slot B on, so the cmfb nodes of H1, H3
     and S0 (refresh phase) and the joined pairs of the others float on their capacitors. cmfb sat
     10 mV below vbn and rose with leakage, the outputs stayed near 1.1 V, and the folding sources,
     now in strong inversion, ran in triode with a current that followed the drift. The lines
-    themselves were flat after 100 us. Tying cmfb alone to vbn under reset gave 111 us, with the
-    outputs still wandering on the sinks' and sources' mismatch. The fix holds both: three minimum
-    NMOS switches in sc_cmfb, on a new rst line, tie the outputs to vcm and cmfb to vbn, which is
-    the charge the refresh gives, so each loop also starts settled at reset release. The supply
-    current is flat after 34 us at tt (debug run with only the 5 us ramp).
+    themselves were flat after 100 us. Three attempts, each with the startup bench's 5 us ramp at
+    tt: tying cmfb alone to vbn under reset gave 111 us, with the outputs still wandering on the
+    sinks' and sources' mismatch; tying cmfb to vbn and the outputs to vcm gave 34 us, but the
+    tone bench at fast then read a THD of -67.3 dB against -77.6 dB before, because at reset release
+    (10 us) vbn still stood at its start-up overshoot (0.37 V against 0.096 V), cmfb kept it, and
+    the outputs sat near vss until 0.2 ms and recovered only by 0.45 ms. Releasing reset at 40 us
+    instead did not help enough, since the calibration's bias steps move the common mode by up to
+    0.1 V anyway. The design keeps only the output ties: three minimum NMOS switches became two, on
+    a new rst line, which hold the outputs at vcm so that every folding source stays saturated, and
+    cmfb floats as it did before, so the outputs recover after release as they always have (-274 to
+    +350 mV at 25 us, -58 to -27 mV at 225 us at fast, against 0.04 V railed with the cmfb tie).
+    The supply current is flat after 29 us at tt (debug run with only the 5 us ramp). A long reset
+    still lets cmfb drift with leakage, so the outputs may take longer to settle after it.
 50. **Larger vbn mirrors moved the tails.** With the vbn diode and the vbp line's sink built as eight
     2u/40u strings (640 um² each, half the mismatch), vbn rose by 0.8 mV at tt and 1.3 mV at slow,
     because a string needs slightly more Vgs than one 2u/20u unit. The tails, which are single units,
