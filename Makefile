@@ -61,7 +61,7 @@ sim: build layout
 
 # Short benches at the crossings of the ranges, outside CI
 CROSSING_JOBS ?= 2
-crossings: build
+crossings: build layout
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS)
 
 pending:
