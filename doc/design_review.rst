@@ -136,9 +136,9 @@ in the last column means that the covering bench is listed in ``signoff/pending`
        swings 0.14 V low, and a half-delay cell held at 0.15 V per side settled 11.5 mV low.
      - serious
      - Complementary join and refresh switches. The output common mode shifts 3.5 mV at the largest
-       swing at slow with the old OTA and 5.3 mV with the new folding sources (design notes,
-       failure 43).
-     - ``settle`` bench, row ``hd_cm_swing`` (pending at slow)
+       swing at slow with the old OTA and 5.3 mV on the schematic with the new folding sources, and
+       2.5 mV with the extracted cell, on which the row is judged (design notes, failure 43).
+     - ``settle`` bench, row ``hd_cm_swing``
    * - L4
      - The OTA tail cascode has 20 mV of Vds against a Vdsat of 109 mV at slow, so the tail is
        unscreened and carries 1.5% less.

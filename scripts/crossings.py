@@ -181,7 +181,8 @@ def write_doc(config, stamp):
               "capacitors and resistors against the MOS corner. Each block's short testbench is run once "
               "at each crossing and held to its own rows, with the same limits as in the sign-off. The "
               "whole-circuit testbenches (tone and multitone) are not run here.")
-    runs_made = (f"These are schematic runs of commit {stamp['commit']}, made on {stamp['date']} with "
+    runs_made = (f"These are runs of the schematic, with the half-delay cell (H1 to H3) from its extracted "
+                 f"layout, of commit {stamp['commit']}, made on {stamp['date']} with "
                  f"{stamp['signoff']}{rerun_text}. They are outside CI, and `make crossings` repeats them "
                  f"(about {stamp['minutes']:.0f} minutes with {stamp['jobs']} testbenches at a time). Figures "
                  "and results are the sign-off's own, read from each run's table. The calibration testbench "

@@ -6,13 +6,12 @@ resistors against the MOS corner. Each block's short testbench is run once at ea
 to its own rows, with the same limits as in the sign-off. The whole-circuit testbenches (tone and
 multitone) are not run here.
 
-These are schematic runs of commit 17ae754, made on 2026-12-24 with signoff 1.6c, with clockgen and
-startup rerun at 3e6062e on 2026-12-24, with clockgen rerun at 2ed35b0 on 2026-12-24. They are
-outside CI, and `make crossings` repeats them (about 19 minutes with 2 testbenches at a time).
-Figures and results are the sign-off's own, read from each run's table. The calibration testbench
-runs two mismatch samples for the bias trim row, the fewest the sign-off takes, and nominal devices
-for its other rows. The noise row is set at typical only in the specification, so at the crossings
-it is shown for information.
+These are runs of the schematic, with the half-delay cell (H1 to H3) from its extracted layout, of
+commit 3cbc69f, made on 2026-12-24 with signoff 1.6c. They are outside CI, and `make crossings`
+repeats them (about 23 minutes with 2 testbenches at a time). Figures and results are the sign-off's
+own, read from each run's table. The calibration testbench runs two mismatch samples for the bias
+trim row, the fewest the sign-off takes, and nominal devices for its other rows. The noise row is
+set at typical only in the specification, so at the crossings it is shown for information.
 
 | Crossing | MOS | Supply, V | Temperature, C | Resistors | MIM capacitors |
 |---|---|---|---|---|---|
@@ -25,20 +24,14 @@ it is shown for information.
 
 ## Misses
 
-12 of 114 rows are missed.
+6 of 114 rows are missed.
 
-- hd_cm_swing at slow: 5.304 mV, limit at most 5
-- ramp_charge at fast_1p08v_125c: 0.79755 %, limit at most 0.3
-- noise at fast_1p08v_125c: 405.91 uVrms, limit at most 400
+- hd_linear_settle at fast_1p08v_125c: 0.011286 %, limit at most 0.01
+- noise at fast_1p08v_125c: 402.26 uVrms, limit at most 400
 - cmp_attach at slow_1p08v_125c: 0.7 %, limit at most 0.5
-- ramp_charge at slow_1p08v_125c: 0.72187 %, limit at most 0.3
+- hd_slew at fast_1p32v_m40c: 35.265 %, limit at most 35
 - cmp_attach at fast_1p32v_m40c: 0.6 %, limit at most 0.5
-- ramp_charge at fast_1p32v_m40c: 0.32139 %, limit at most 0.3
-- startup_lines at fast_1p32v_m40c: 209.03 us, limit at most 200
-- hd_cm_swing at slow_mos_bcs_passives: 6.582 mV, limit at most 5
-- ramp_charge at slow_mos_bcs_passives: 0.32825 %, limit at most 0.3
 - dac_span at fast_mos_wcs_passives: 0 LSB, limit at least 1
-- ramp_charge at fast_mos_wcs_passives: 1.4396 %, limit at most 0.3
 
 ## Results
 
@@ -48,25 +41,25 @@ MOS ss at 1.08 V and -40 C, resistors and MIM capacitors wcs.
 
 | Row | Figure | Limit | Worst | Unit | Result |
 |---|---|---|---|---|---|
-| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 2.381e-05 | % | met |
-| hd_slew | `settle.slew_pct` | at most 35 | 33.446 | % | met |
-| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 5.304 | mV | **missed** |
+| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.00040476 | % | met |
+| hd_slew | `settle.slew_pct` | at most 35 | 34.181 | % | met |
+| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 2.5562 | mV | met |
 | hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0 | % | met |
-| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.5 | % | met |
-| stability_dm | `stability.pm_deg` | at least 45 | 91.632 | deg | met |
-| stability_cm | `stability.cm_pm_deg` | at least 45 | 101.82 | deg | met |
+| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.683 | % | met |
+| stability_dm | `stability.pm_deg` | at least 45 | 91.612 | deg | met |
+| stability_cm | `stability.cm_pm_deg` | at least 45 | 101.73 | deg | met |
 | clock_gap | `clockgen.gap_ns` | at least 2 | 6.541 | ns | met |
 | clock_early | `clockgen.early_ns` | at least 1 | 3.2127 | ns | met |
 | cmp_attach | `cal_cmp.attach_shift_pct` | at most 0.5 | 0.2 | % | met |
-| ramp_leak | `cal_leak.leak_pa` | at most 40 | 0.098623 | pA | met |
-| bias_trim | `cal.bias_err_pct` | at most 6 | 2.7954 | % | met on 2 mismatch samples |
+| ramp_leak | `cal_leak.leak_pa` | at most 40 | 0.075616 | pA | met |
+| bias_trim | `cal.bias_err_pct` | at most 6 | 0.57951 | % | met on 2 mismatch samples |
 | dac_span | `cal.code_margin_lsb` | at least 1 | 9 | LSB | met |
 | cal_time | `cal.cycles` | at most 100 | 17.36 | cycles | met |
-| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.16933 | % | met |
-| startup | `startup.settle_us` | at most 100 | 10.186 | us | met |
-| startup_lines | `startup.lines_us` | at most 200 | 24.976 | us | met |
-| startup_supply | `startup.supply_ua` | at least 2 | 2.8319 | uA | met |
-| noise | `noise.out_uvrms` | at most 400 | 276.92 | uVrms | met |
+| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.11653 | % | met |
+| startup | `startup.settle_us` | at most 100 | 10.099 | us | met |
+| startup_lines | `startup.lines_us` | at most 200 | 29.208 | us | met |
+| startup_supply | `startup.supply_ua` | at least 2 | 3.0559 | uA | met |
+| noise | `noise.out_uvrms` | at most 400 | 276.14 | uVrms | met |
 
 ### fast_1p08v_125c
 
@@ -74,25 +67,25 @@ MOS ff at 1.08 V and 125 C, resistors and MIM capacitors bcs.
 
 | Row | Figure | Limit | Worst | Unit | Result |
 |---|---|---|---|---|---|
-| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.0039048 | % | met |
-| hd_slew | `settle.slew_pct` | at most 35 | 32.644 | % | met |
-| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 1.6901 | mV | met |
-| hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0.0014048 | % | met |
-| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 28.867 | % | met |
-| stability_dm | `stability.pm_deg` | at least 45 | 88.632 | deg | met |
-| stability_cm | `stability.cm_pm_deg` | at least 45 | 101.89 | deg | met |
+| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.011286 | % | **missed** |
+| hd_slew | `settle.slew_pct` | at most 35 | 34.125 | % | met |
+| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 1.0058 | mV | met |
+| hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0.0018333 | % | met |
+| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.487 | % | met |
+| stability_dm | `stability.pm_deg` | at least 45 | 88.593 | deg | met |
+| stability_cm | `stability.cm_pm_deg` | at least 45 | 102.1 | deg | met |
 | clock_gap | `clockgen.gap_ns` | at least 2 | 3.108 | ns | met |
 | clock_early | `clockgen.early_ns` | at least 1 | 1.5637 | ns | met |
 | cmp_attach | `cal_cmp.attach_shift_pct` | at most 0.5 | 0.1 | % | met |
-| ramp_leak | `cal_leak.leak_pa` | at most 40 | 4.7332 | pA | met |
-| bias_trim | `cal.bias_err_pct` | at most 6 | 3.1856 | % | met on 2 mismatch samples |
+| ramp_leak | `cal_leak.leak_pa` | at most 40 | 3.5911 | pA | met |
+| bias_trim | `cal.bias_err_pct` | at most 6 | 1.2519 | % | met on 2 mismatch samples |
 | dac_span | `cal.code_margin_lsb` | at least 1 | 8 | LSB | met |
 | cal_time | `cal.cycles` | at most 100 | 17.36 | cycles | met |
-| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.79755 | % | **missed** |
-| startup | `startup.settle_us` | at most 100 | 16.084 | us | met |
-| startup_lines | `startup.lines_us` | at most 200 | 38.411 | us | met |
-| startup_supply | `startup.supply_ua` | at least 2 | 5.1948 | uA | met |
-| noise | `noise.out_uvrms` | at most 400 | 405.91 | uVrms | **missed** |
+| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.036135 | % | met |
+| startup | `startup.settle_us` | at most 100 | 16.215 | us | met |
+| startup_lines | `startup.lines_us` | at most 200 | 47.965 | us | met |
+| startup_supply | `startup.supply_ua` | at least 2 | 5.1875 | uA | met |
+| noise | `noise.out_uvrms` | at most 400 | 402.26 | uVrms | **missed** |
 
 ### slow_1p08v_125c
 
@@ -100,25 +93,25 @@ MOS ss at 1.08 V and 125 C, resistors and MIM capacitors wcs.
 
 | Row | Figure | Limit | Worst | Unit | Result |
 |---|---|---|---|---|---|
-| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.0019524 | % | met |
-| hd_slew | `settle.slew_pct` | at most 35 | 32.966 | % | met |
-| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 4.2776 | mV | met |
-| hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 9.5238e-05 | % | met |
-| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.082 | % | met |
-| stability_dm | `stability.pm_deg` | at least 45 | 89.463 | deg | met |
-| stability_cm | `stability.cm_pm_deg` | at least 45 | 97.705 | deg | met |
+| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.0054286 | % | met |
+| hd_slew | `settle.slew_pct` | at most 35 | 33.636 | % | met |
+| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 2.0527 | mV | met |
+| hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0.00016667 | % | met |
+| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 28.871 | % | met |
+| stability_dm | `stability.pm_deg` | at least 45 | 89.46 | deg | met |
+| stability_cm | `stability.cm_pm_deg` | at least 45 | 97.702 | deg | met |
 | clock_gap | `clockgen.gap_ns` | at least 2 | 6.335 | ns | met |
 | clock_early | `clockgen.early_ns` | at least 1 | 3.0448 | ns | met |
 | cmp_attach | `cal_cmp.attach_shift_pct` | at most 0.5 | 0.7 | % | **missed** |
-| ramp_leak | `cal_leak.leak_pa` | at most 40 | 0.32141 | pA | met |
-| bias_trim | `cal.bias_err_pct` | at most 6 | 0.69276 | % | met on 2 mismatch samples |
+| ramp_leak | `cal_leak.leak_pa` | at most 40 | 0.24268 | pA | met |
+| bias_trim | `cal.bias_err_pct` | at most 6 | 1.2781 | % | met on 2 mismatch samples |
 | dac_span | `cal.code_margin_lsb` | at least 1 | 9 | LSB | met |
 | cal_time | `cal.cycles` | at most 100 | 17.36 | cycles | met |
-| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.72187 | % | **missed** |
-| startup | `startup.settle_us` | at most 100 | 12.262 | us | met |
-| startup_lines | `startup.lines_us` | at most 200 | 38.13 | us | met |
-| startup_supply | `startup.supply_ua` | at least 2 | 3.8052 | uA | met |
-| noise | `noise.out_uvrms` | at most 400 | 370.51 | uVrms | met |
+| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.099244 | % | met |
+| startup | `startup.settle_us` | at most 100 | 12.177 | us | met |
+| startup_lines | `startup.lines_us` | at most 200 | 45.023 | us | met |
+| startup_supply | `startup.supply_ua` | at least 2 | 3.9085 | uA | met |
+| noise | `noise.out_uvrms` | at most 400 | 369.25 | uVrms | met |
 
 ### fast_1p32v_m40c
 
@@ -126,25 +119,25 @@ MOS ff at 1.32 V and -40 C, resistors and MIM capacitors bcs.
 
 | Row | Figure | Limit | Worst | Unit | Result |
 |---|---|---|---|---|---|
-| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 2.381e-05 | % | met |
-| hd_slew | `settle.slew_pct` | at most 35 | 33.855 | % | met |
-| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 2.8139 | mV | met |
+| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.00069048 | % | met |
+| hd_slew | `settle.slew_pct` | at most 35 | 35.265 | % | **missed** |
+| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 0.34318 | mV | met |
 | hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0 | % | met |
-| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.948 | % | met |
+| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 30.224 | % | met |
 | stability_dm | `stability.pm_deg` | at least 45 | 88.119 | deg | met |
-| stability_cm | `stability.cm_pm_deg` | at least 45 | 99.075 | deg | met |
+| stability_cm | `stability.cm_pm_deg` | at least 45 | 99.073 | deg | met |
 | clock_gap | `clockgen.gap_ns` | at least 2 | 2.0875 | ns | met |
 | clock_early | `clockgen.early_ns` | at least 1 | 1.048 | ns | met |
 | cmp_attach | `cal_cmp.attach_shift_pct` | at most 0.5 | 0.6 | % | **missed** |
-| ramp_leak | `cal_leak.leak_pa` | at most 40 | 2.4797 | pA | met |
-| bias_trim | `cal.bias_err_pct` | at most 6 | 3.6885 | % | met on 2 mismatch samples |
+| ramp_leak | `cal_leak.leak_pa` | at most 40 | 1.8881 | pA | met |
+| bias_trim | `cal.bias_err_pct` | at most 6 | 2.2829 | % | met on 2 mismatch samples |
 | dac_span | `cal.code_margin_lsb` | at least 1 | 10 | LSB | met |
 | cal_time | `cal.cycles` | at most 100 | 17.36 | cycles | met |
-| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.32139 | % | **missed** |
-| startup | `startup.settle_us` | at most 100 | 17.456 | us | met |
-| startup_lines | `startup.lines_us` | at most 200 | 209.03 | us | **missed** |
-| startup_supply | `startup.supply_ua` | at least 2 | 3.8623 | uA | met |
-| noise | `noise.out_uvrms` | at most 400 | 294.08 | uVrms | met |
+| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.18907 | % | met |
+| startup | `startup.settle_us` | at most 100 | 17.351 | us | met |
+| startup_lines | `startup.lines_us` | at most 200 | 26.081 | us | met |
+| startup_supply | `startup.supply_ua` | at least 2 | 3.9092 | uA | met |
+| noise | `noise.out_uvrms` | at most 400 | 293.1 | uVrms | met |
 
 ### slow_mos_bcs_passives
 
@@ -152,25 +145,25 @@ MOS ss at 1.08 V and -40 C, resistors and MIM capacitors bcs.
 
 | Row | Figure | Limit | Worst | Unit | Result |
 |---|---|---|---|---|---|
-| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 2.381e-05 | % | met |
-| hd_slew | `settle.slew_pct` | at most 35 | 33.642 | % | met |
-| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 6.582 | mV | **missed** |
+| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.00054762 | % | met |
+| hd_slew | `settle.slew_pct` | at most 35 | 34.602 | % | met |
+| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 2.9347 | mV | met |
 | hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0 | % | met |
-| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.748 | % | met |
-| stability_dm | `stability.pm_deg` | at least 45 | 90.211 | deg | met |
-| stability_cm | `stability.cm_pm_deg` | at least 45 | 103.16 | deg | met |
+| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.948 | % | met |
+| stability_dm | `stability.pm_deg` | at least 45 | 90.196 | deg | met |
+| stability_cm | `stability.cm_pm_deg` | at least 45 | 103.07 | deg | met |
 | clock_gap | `clockgen.gap_ns` | at least 2 | 5.4471 | ns | met |
 | clock_early | `clockgen.early_ns` | at least 1 | 2.771 | ns | met |
 | cmp_attach | `cal_cmp.attach_shift_pct` | at most 0.5 | 0.1 | % | met |
-| ramp_leak | `cal_leak.leak_pa` | at most 40 | 0.098629 | pA | met |
-| bias_trim | `cal.bias_err_pct` | at most 6 | 2.0227 | % | met on 2 mismatch samples |
+| ramp_leak | `cal_leak.leak_pa` | at most 40 | 0.075629 | pA | met |
+| bias_trim | `cal.bias_err_pct` | at most 6 | 1.4129 | % | met on 2 mismatch samples |
 | dac_span | `cal.code_margin_lsb` | at least 1 | 2 | LSB | met |
 | cal_time | `cal.cycles` | at most 100 | 17.36 | cycles | met |
-| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.32825 | % | **missed** |
-| startup | `startup.settle_us` | at most 100 | 9.0688 | us | met |
-| startup_lines | `startup.lines_us` | at most 200 | 19.365 | us | met |
-| startup_supply | `startup.supply_ua` | at least 2 | 3.203 | uA | met |
-| noise | `noise.out_uvrms` | at most 400 | 302.76 | uVrms | met |
+| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.20963 | % | met |
+| startup | `startup.settle_us` | at most 100 | 9.3024 | us | met |
+| startup_lines | `startup.lines_us` | at most 200 | 23.891 | us | met |
+| startup_supply | `startup.supply_ua` | at least 2 | 3.4929 | uA | met |
+| noise | `noise.out_uvrms` | at most 400 | 301.61 | uVrms | met |
 
 ### fast_mos_wcs_passives
 
@@ -178,22 +171,22 @@ MOS ff at 1.32 V and 125 C, resistors and MIM capacitors wcs.
 
 | Row | Figure | Limit | Worst | Unit | Result |
 |---|---|---|---|---|---|
-| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.0016905 | % | met |
-| hd_slew | `settle.slew_pct` | at most 35 | 32.49 | % | met |
-| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 1.8196 | mV | met |
-| hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0.00028571 | % | met |
-| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 28.635 | % | met |
-| stability_dm | `stability.pm_deg` | at least 45 | 88.823 | deg | met |
-| stability_cm | `stability.cm_pm_deg` | at least 45 | 99.209 | deg | met |
+| hd_linear_settle | `settle.tail_pct` | at most 0.01 | 0.0062381 | % | met |
+| hd_slew | `settle.slew_pct` | at most 35 | 33.57 | % | met |
+| hd_cm_swing | `settle.cm_shift_mv` | at most 5 | 0.52262 | mV | met |
+| hd_small_linear_settle | `hd_settle_small.tail_pct` | at most 0.01 | 0.0002619 | % | met |
+| hd_small_slew | `hd_settle_small.slew_pct` | at most 35 | 29.002 | % | met |
+| stability_dm | `stability.pm_deg` | at least 45 | 88.795 | deg | met |
+| stability_cm | `stability.cm_pm_deg` | at least 45 | 99.327 | deg | met |
 | clock_gap | `clockgen.gap_ns` | at least 2 | 2.774 | ns | met |
 | clock_early | `clockgen.early_ns` | at least 1 | 1.326 | ns | met |
 | cmp_attach | `cal_cmp.attach_shift_pct` | at most 0.5 | 0.3 | % | met |
-| ramp_leak | `cal_leak.leak_pa` | at most 40 | 8.3155 | pA | met |
-| bias_trim | `cal.bias_err_pct` | at most 6 | 2.7913 | % | met on 2 mismatch samples |
+| ramp_leak | `cal_leak.leak_pa` | at most 40 | 6.333 | pA | met |
+| bias_trim | `cal.bias_err_pct` | at most 6 | 4.6255 | % | met on 2 mismatch samples |
 | dac_span | `cal.code_margin_lsb` | at least 1 | 0 | LSB | **missed** |
 | cal_time | `cal.cycles` | at most 100 | 17.36 | cycles | met |
-| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 1.4396 | % | **missed** |
-| startup | `startup.settle_us` | at most 100 | 24.748 | us | met |
-| startup_lines | `startup.lines_us` | at most 200 | 28.988 | us | met |
-| startup_supply | `startup.supply_ua` | at least 2 | 4.8257 | uA | met |
-| noise | `noise.out_uvrms` | at most 400 | 372.76 | uVrms | met |
+| ramp_charge | `cal.charge_worst_pct` | at most 0.3 | 0.15449 | % | met |
+| startup | `startup.settle_us` | at most 100 | 25.229 | us | met |
+| startup_lines | `startup.lines_us` | at most 200 | 51.419 | us | met |
+| startup_supply | `startup.supply_ua` | at least 2 | 4.7995 | uA | met |
+| noise | `noise.out_uvrms` | at most 400 | 369.26 | uVrms | met |
