@@ -13,12 +13,12 @@ SUMMERS = {
     },
     "summer_s0": {
         "title": "Output summer S0",
-        "tail": 7,
+        "tail": 6,
         "branches": (("i0", "e00", 1), ("i1", "e01", 1), ("i2", "e02", 1)),
     },
     "summer_s1": {
         "title": "Output summer S1",
-        "tail": 7,
+        "tail": 6,
         "branches": (("i0", "e10", 1), ("i1", "e11", 1), ("i2", "e12", 1)),
     },
 }

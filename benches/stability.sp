@@ -11,7 +11,7 @@
 .param sum_out=1p
 .param hd_nt=7
 .param small_nt=4
-.param sum_nt=7
+.param sum_nt=6
 
 .include circuits/tgate.sp
 .include circuits/ota.sp

@@ -18,11 +18,11 @@ xcas steer vcas drain drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 
 * cascode bias
 * The replicas need only a current near 1 Iu, since a factor of two moves the copy's drain by about 2 n UT ln 2.
-xbsrc bias vbr vdd vdd sg13_lv_pmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; 1 to 2 Iu from 5 um2 of gate, a light load on vbr
+xbsrc bias vbr vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter of a vbr unit, 0.25 Iu: the level only has to hold, and a full Iu here cost 0.15 uW
 xbdiode bias bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L of a vbn unit
 xbsink vcas bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xbdiode
-xrep rep rep vdd vdd sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one vbr unit as a diode, so rep sits within 25 mV of the master's drain
-xlev vcas vcas rep rep sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; replica of xcas, well on its source as there
+xrep rep rep vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter vbr unit at 0.25 Iu, the master's density, so rep sits at the master's drain
+xlev vcas vcas rep rep sg13_lv_pmos w=0.25u l=0.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; xcas at a quarter width for the quarter current, well on its source as there
 
 * steering
 * Tie the steering wells to vref, because at vdd their drain junctions leak 90 pA/um into the ramp at fast.

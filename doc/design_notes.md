@@ -91,22 +91,25 @@ offset part of vbr's settling before. The bias_trim figures include its effect.
 its slots (noise bench). The folding sources of the OTA are long, narrow fingers in strong
 inversion (0.3u/15u, gm/I near 8.6 /V at tt instead of 19 /V), which lowers the OTA's noise factor at
 the same current, and the summers use a unit capacitor of 8.6u by 8.6u, 1.5 times the area of the
-half-delay cells' 7u unit, since they carry most of the output noise. The estimate is 324.9 uVrms at
-27 C and 385.4 uVrms at 125 C (noise bench, tt, schematic). The budget, cell by cell:
+half-delay cells' 7u unit, since they carry most of the output noise. The estimate is 324.4 uVrms at
+27 C and 384.2 uVrms at 125 C (noise bench, tt, schematic with the extracted half-delay cell). The
+budget, cell by cell:
 
 | cell | capacitors per side | tail | supply current | noise share, 27 C / 125 C | slewing, share of the slot |
 |---|---|---|---|---|---|
-| R | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 25.5 / 25.1% | not measured |
-| H1 | Ci 12 units of 7u | 7 Iu | 14 Iu | 12.8 / 13.1% | 33.5% (settle) |
-| H2 | Ci 12 units of 7u | 7 Iu | 14 Iu | 14.3 / 14.7% | 33.5% (settle) |
-| H3 | Ci 12 units of 7u | 7 Iu | 14 Iu | 7.1 / 7.3% | 33.5% (settle) |
+| R | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 25.5 / 25.0% | not measured |
+| H1 | Ci 12 units of 7u | 7 Iu | 14 Iu | 12.6 / 13.0% | 34.2% (settle) |
+| H2 | Ci 12 units of 7u | 7 Iu | 14 Iu | 14.1 / 14.6% | 34.2% (settle) |
+| H3 | Ci 12 units of 7u | 7 Iu | 14 Iu | 7.0 / 7.2% | 34.2% (settle) |
 | H4 | Ci 6 units of 7u | 4 Iu | 8 Iu | 3.0 / 3.2% | 29.6% (hd_settle_small) |
 | H5 | Ci 6 units of 7u | 4 Iu | 8 Iu | 0.2 / 0.2% | 29.6% (hd_settle_small) |
-| S0 | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 18.6 / 18.2% | not measured |
-| S1 | Cf 20 and inputs 29 units of 8.6u | 7 Iu | 14 Iu | 18.6 / 18.2% | not measured |
+| S0 | Cf 20 and inputs 29 units of 8.6u | 6 Iu | 12 Iu | 18.7 / 18.4% | not measured |
+| S1 | Cf 20 and inputs 29 units of 8.6u | 6 Iu | 12 Iu | 18.7 / 18.4% | not measured |
 
-Each OTA takes 14% of the OTAs' 100 Iu (8% for H4 and H5), and the bias lines, the reference and
-the calibration take the rest of the supply power. The slewing figures are the worst of tt and
+The OTAs draw 96 Iu in all, and the bias lines, the reference, the clock and the calibration take
+the rest of the supply power. S0 and S1 run at 6 Iu, one less than the other summer, because power
+at tt read 7.08 uW against 7 uW once the ramp copy was cascoded, and each of them drives the 1 pF
+load only in the second half of its slot after settling for the first half. The slewing figures are the worst of tt and
 slow with the bias 6% low. The summers have no settling bench of their own yet, and their settling
 is judged by the whole-circuit rows.
 
