@@ -46,7 +46,9 @@ cloadn outn 0 1p
 * trapezoidal steps at tight tolerances for the whole run
 * Gear took a third more iterations for the same figures. At reltol 1e-3 the 2 kHz THD read -24 dB
 * at tt and three of six runs stopped with a time step too small.
-.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7
+* A 1 TOhm shunt at every node lets the slow run past a slot edge where, with the extracted
+* half-delay cell, it stopped with a time step too small; it adds at most 1.3 pA to a node.
+.option method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7 rshunt=1e12
 .control
 * link the compiled search into the run folder, where ivlng looks for it
 shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
