@@ -439,12 +439,11 @@ with estimated wire loads, because it breaks the loop inside the cell.
     higher iteration limit did not help. With the whole-circuit benches' abstol (1e-13) and chgtol
     (1e-16) and xtrtol 7, every seed runs at every corner. A seed that decides within a few mV can
     change its code with the step control: slow seed 9 read 3.11% and then 1.29%.
-
 57. **The tone bench stopped at slow with the extracted cell.** In the clean-clone CI run of 6f16245
     ngspice stopped with a time step too small at 0.5156 ms, 7 ns after a clock edge, and a looser
     abstol and chgtol only moved the stop to 0.5703 ms (tone bench, slow). A 1 TOhm shunt at every
-    node (rshunt) lets it finish on the previous commit: THD -69.3 dB and 50.5 dB of image rejection at slow. Gear
-    integration was still running after 25 minutes of CPU, over the run-time budget. The shunt adds
+    node (rshunt) lets it finish on the previous commit: THD -69.3 dB and 50.5 dB of image
+    rejection at slow. Gear integration was still running after 25 minutes of CPU, over the run-time budget. The shunt adds
     at most 1.3 pA to a node, about 10 uV over a slot on a 0.9 pF Ci and 0.001% of the charge on
     C_cal, and the multitone bench takes it too.
 58. **Power at tt read 7.08 uW** (tone bench, CI run of 6f16245) against 7 uW, after the ramp copy
