@@ -45,12 +45,9 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run both configurations, so that one failure does not hide the other
-# Use at most six cores: the six whole-circuit runs then share the machine with nothing else, since
-# with the cal seeds beside them on eight cores one took 25.4 minutes of CPU, over its budget of 25.
-SIGNOFF_CORES ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 signoff: build layout
 	status=0; \
-	$(SIGNOFF) run -j $(SIGNOFF_CORES) $(CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/half_delay.toml || status=1; \
 	exit $$status
 
