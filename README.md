@@ -24,39 +24,40 @@ every corner and temperature.
 
 ## Results
 
-The table is a copy of the sign-off's own `spec/table.md` from the clean-clone run of commit
-eaf2543 named under CI below (the final run, of 589c928, gave the same figures), 2026-12-23, sign-off 1.6c, schematic netlists, corners tt (1.2 V,
-27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 125 C). Its last row comes from the drawn
-cell's own configuration, on its extracted netlist. Rows that are not met are listed with their
-reasons in `signoff/pending`.
+The table is a copy of the sign-off's own `spec/table.md` from the clean-clone CI run of commit
+104af1d named under CI below, 2026-12-24, sign-off 1.6c, corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C) and fast (ff, 1.32 V, 125 C). Every bench that instances the H1 to H3 half-delay cell
+simulates its extracted layout and every other block its schematic; the sign-off's status column
+says "on the schematic" for these mixed netlists too. Its last row comes from the drawn cell's own
+configuration. Rows that are not met are listed with their reasons in `signoff/pending`.
 
-The whole circuit starts, calibrates in 17.4 clock cycles and interpolates at every corner: -44.3 dB
-of interpolation error at tt (-39.8 dB at fast, -47.7 dB at slow), at most 0.092 dB of passband
-deviation, at least 50.7 dB of image rejection and -73.1 dB of THD or better, at 6.92 uW at tt. The
-output noise estimate is 324.9 uVrms at 27 C and 385.4 uVrms at 125 C. The rows still missed are the
-bias error of one mismatch sample at slow (6.02%), the charge reaching C_cal at tt and fast, the
-output common mode at the largest swing at slow, and the whole circuit's supply current under reset
-at tt, which settles within 2% only after 478 us.
+The whole circuit starts, calibrates in 17.4 clock cycles and interpolates at every corner: -43.7 dB
+of interpolation error at tt (-38.5 dB at fast, -47.1 dB at slow), at most 0.104 dB of passband
+deviation, at least 50.5 dB of image rejection and -69.2 dB of THD or better (-75.7 dB at tt), at
+6.76 uW at tt. The output noise estimate is 324.4 uVrms at 27 C and 384.2 uVrms at 125 C. Every
+row with a bench is met at every corner and over the ten mismatch seeds. Still open are the model's
+agreement, whose model is not built yet, and CI's run-time budget (see CI). The results at the crossings of the ranges,
+outside CI, are in `doc/crossings.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| passband deviation from the designed response, 0 to 6.4 kHz, after calibration: worst of a 1, 3 and 6 kHz multitone on the whole circuit | at most 0.25 | 0.091617 | dB | fast | 0.017698 | 0.091617 | met on the schematic |
-| rejection of the 30 kHz image of a 2 kHz tone at the 64 kS/s output, whole circuit | at least 40 | 50.693 | dB | slow | 50.693 | 52.738 | met on the schematic |
-| THD for a 2 kHz, 0.6 Vpp differential input, whole circuit with the extracted half-delay cell | at most -50 | -73.099 | dB | slow | -78.425 | -73.099 | met on the schematic |
-| stretch: THD of -60 dB at typical | at most -60 | -78.425 | dB | tt | -78.425 | -78.425 | met on the schematic (stretch) |
-| after calibration, worst OTA bias error against its designed multiple of C*Vref/T at the same corner, over mismatch seeds | at most 6 | 6.016 | % | slow sample 4 | 0.33533 | 6.016 | missed on the schematic |
+| passband deviation from the designed response, 0 to 6.4 kHz, after calibration: worst of a 1, 3 and 6 kHz multitone on the whole circuit | at most 0.25 | 0.10394 | dB | fast | 0.024871 | 0.10394 | met on the schematic |
+| rejection of the 30 kHz image of a 2 kHz tone at the 64 kS/s output, whole circuit | at least 40 | 50.501 | dB | slow | 50.501 | 52.379 | met on the schematic |
+| THD for a 2 kHz, 0.6 Vpp differential input, whole circuit with the extracted half-delay cell | at most -50 | -69.233 | dB | slow | -75.734 | -69.233 | met on the schematic |
+| stretch: THD of -60 dB at typical | at most -60 | -75.734 | dB | tt | -75.734 | -75.734 | met on the schematic (stretch) |
+| after calibration, worst OTA bias error against its designed multiple of C*Vref/T at the same corner, over mismatch seeds | at most 6 | 3.4038 | % | tt sample 9 | 0.42113 | 3.4038 | met on the schematic |
 | the 5-bit trim DAC spans the untrimmed spread: the found code stays at least 1 LSB inside the range at every corner and temperature | at least 1 | 5 | LSB | fast temp=125 | 5 | 15 | met on the schematic |
 | 64 kHz clock cycles from reset release to calibration done | at most 100 | 17.36 | cycles | slow | 17.36 | 17.36 | met on the schematic |
-| output noise integrated to 32 kHz: an estimate from .noise, not a periodic noise analysis | at most 400 | 385.38 | uVrms | tt temp=125 | 324.91 | 385.38 | met on the schematic |
-| supply power after calibration, filter running | at most 7 | 6.9214 | uW | tt | 6.9214 | 6.9214 | met on the schematic |
+| output noise integrated to 32 kHz: an estimate from .noise, not a periodic noise analysis | at most 400 | 384.15 | uVrms | tt temp=125 | 324.43 | 384.15 | met on the schematic |
+| supply power after calibration, filter running | at most 7 | 6.7633 | uW | tt | 6.7633 | 6.7633 | met on the schematic |
 | the real-number model's passband gain at 2 kHz against the transistors at the same corner | at most 0.1 |  | dB |  |  |  | not measured |
 | 5-sigma Rayleigh bound of the passband deviation, 0 to 6.4 kHz, for a 0.1% capacitor-ratio error | at most 0.25 | 0.0849 | dB | tt | 0.0849 | 0.0849 | met |
 | 5-sigma Rayleigh bound of the image rejection, 25.6 to 32 kHz, for a 0.1% capacitor-ratio error | at least 40 | 44.418 | dB | tt | 44.418 | 44.418 | met |
-| 64 kS/s output samples against the designed filter's output for the same input, error over signal | at most -30 | -44.258 | dB | tt | -44.258 | -44.258 | met on the schematic |
-| 64 kS/s output samples against the designed filter's output for the same input, error over signal, every corner | at most -30 | -39.787 | dB | fast | -47.699 | -39.787 | met on the schematic |
-| worst differential loop phase margin of every OTA in its reset and hold loops, with its real load | at least 45 | 88.549 | deg | fast | 88.549 | 91.632 | met on the schematic |
-| worst common-mode loop phase margin of every OTA with its switched-capacitor feedback | at least 45 | 98.046 | deg | tt | 98.046 | 101.82 | met on the schematic |
-| time for the self-biased current reference to come within 2% of its final value after the supply ramps | at most 100 | 19.164 | us | fast | 10.177 | 19.164 | met on the schematic |
+| 64 kS/s output samples against the designed filter's output for the same input, error over signal | at most -30 | -43.685 | dB | tt | -43.685 | -43.685 | met on the schematic |
+| 64 kS/s output samples against the designed filter's output for the same input, error over signal, every corner | at most -30 | -38.487 | dB | fast | -47.099 | -38.487 | met on the schematic |
+| worst differential loop phase margin of every OTA in its reset and hold loops, with its real load | at least 45 | 88.511 | deg | fast | 88.511 | 91.612 | met on the schematic |
+| worst common-mode loop phase margin of every OTA with its switched-capacitor feedback | at least 45 | 98.044 | deg | tt | 98.044 | 101.85 | met on the schematic |
+| time for the self-biased current reference to come within 2% of its final value after the supply ramps | at most 100 | 18.454 | us | fast | 10.148 | 18.454 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown output bits after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at slow and fast with a 5% derate, routed | at least 0 | 12499 | ns | tt | 12499 | 12499 | met |
@@ -64,19 +65,19 @@ at tt, which settles within 2% only after 478 us.
 | violations left by the router | at most 0 | 0 |  | tt | 0 | 0 | met |
 | calibration done before 0.31 ms, ahead of the 0.344 ms measurement window of the whole-circuit benches | at most 19 | 17.361 | cycles | slow | 17.361 | 17.361 | met on the schematic |
 | calibration done before 0.31 ms in the tone bench | at most 19 | 17.361 | cycles | slow | 17.361 | 17.361 | met on the schematic |
-| non-overlap between the slot A and slot B phases | at least 2 | 2.283 | ns | fast | 2.283 | 6.537 | met on the schematic |
-| virtual-ground switches open this long before the others | at least 1 | 1.048 | ns | fast | 1.048 | 2.9356 | met on the schematic |
-| half-delay cell (H1 to H3 class) on its real load, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.0016667 | % | fast | 2.381e-05 | 0.0016667 | met on the schematic |
-| half-delay cell (H1 to H3 class): slewing over within this share of the slot, bias 6% low | at most 35 | 33.503 | % | tt | 32.455 | 33.503 | met on the schematic |
-| half-delay cell (H1 to H3 class): shift of the output common mode after ten hold slots at the largest state swing (0.21 V per side) from its value with the input at vcm | at most 5 | 5.304 | mV | slow | 2.0045 | 5.304 | missed on the schematic |
-| half-delay cell (H4, H5 class) on its real load, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.00021429 | % | fast | 0 | 0.00021429 | met on the schematic |
-| half-delay cell (H4, H5 class): slewing over within this share of the slot, bias 6% low | at most 35 | 29.583 | % | tt | 28.688 | 29.583 | met on the schematic |
-| leakage of the ramp node on C_cal | at most 40 | 8.3154 | pA | fast | 0.098623 | 8.3154 | met on the schematic |
+| non-overlap between the slot A and slot B phases | at least 2 | 2.2854 | ns | fast | 2.2854 | 6.541 | met on the schematic |
+| virtual-ground switches open this long before the others | at least 1 | 1.141 | ns | fast | 1.141 | 3.2127 | met on the schematic |
+| half-delay cell (H1 to H3 class) on its real load, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.0085952 | % | fast | 0.00040476 | 0.0085952 | met on the schematic |
+| half-delay cell (H1 to H3 class): slewing over within this share of the slot, bias 6% low | at most 35 | 34.555 | % | tt | 33.767 | 34.555 | met on the schematic |
+| half-delay cell (H1 to H3 class): shift of the output common mode after ten hold slots at the largest state swing (0.21 V per side) from its value with the input at vcm | at most 5 | 2.5562 | mV | slow | 0.77763 | 2.5562 | met on the schematic |
+| half-delay cell (H4, H5 class) on its real load, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.00019048 | % | fast | 0 | 0.00019048 | met on the schematic |
+| half-delay cell (H4, H5 class): slewing over within this share of the slot, bias 6% low | at most 35 | 29.683 | % | slow | 29.108 | 29.683 | met on the schematic |
+| leakage of the ramp node on C_cal | at most 40 | 6.333 | pA | fast | 0.075616 | 6.333 | met on the schematic |
 | comparator threshold shift from joining it to C_cal, in percent of vref | at most 0.5 | 0.3 | % | tt | 0.2 | 0.3 | met on the schematic |
-| charge reaching C_cal against the copy current integrated over each window | at most 0.3 | 1.0787 | % | fast | 0.16933 | 1.0787 | missed on the schematic |
-| supply current of the whole circuit under reset, every OTA and bias line, within 2% of its final value after a 5 us and a 1 ms supply ramp | at most 200 | 477.89 | us | tt | 24.992 | 477.89 | missed on the schematic |
-| supply current of the whole circuit under reset after both supply ramps, so that no bias line is left off | at least 2 | 2.8351 | uA | slow | 2.8351 | 5.7111 | met on the schematic |
-| extracted half-delay cell on 52 Cu per side, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.0079524 | % | fast | 0.00040476 | 0.0079524 | met |
+| charge reaching C_cal against the copy current integrated over each window | at most 0.3 | 0.17627 | % | tt | 0.054306 | 0.17627 | met on the schematic |
+| supply current of the whole circuit under reset, every OTA and bias line, within 2% of its final value after a 5 us and a 1 ms supply ramp | at most 200 | 42.001 | us | fast | 28.047 | 42.001 | met on the schematic |
+| supply current of the whole circuit under reset after both supply ramps, so that no bias line is left off | at least 2 | 2.9485 | uA | slow | 2.9485 | 5.4918 | met on the schematic |
+| extracted half-delay cell on 52 Cu per side, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.0085952 | % | fast | 0.00040476 | 0.0085952 | met |
 
 ## Drawn half-delay cell
 
@@ -84,18 +85,14 @@ at tt, which settles within 2% only after 478 us.
 
 The H1 to H3 cell is drawn from the kit's PCells by `layout/half_delay.py` (276 by 149 um, 41,252 um2)
 and signed off alone by `signoff/half_delay.toml`: zero errors in the kit's KLayout DRC deck, an LVS
-match of 115 devices, and its extraction (1,152 fF of wiring) on 52 Cu per side with the bias 6% low,
-whose last microsecond moves 0.0090% at fast.
-The planted fault, one Ci unit left unconnected, fails LVS.
+match of 114 devices, and its extraction (1,148 fF of wiring) on 52 Cu per side with the bias 6% low,
+whose last microsecond moves 0.0086% at fast. The planted fault, one Ci unit left unconnected, fails
+LVS.
 
 The whole filter simulates the extracted cell as well. The `layout` key of half_delay in
 `signoff/atrimscfilter.toml` makes signoff extract and match the GDS in every run and put the flat
-netlist (337 coupling capacitors, 143 MOS with the fingers unmerged) in place of the schematic, which
-now carries no wire-load estimates, so `make layout` must run before any whole-filter bench. The
-results table above predates this. With the extracted cell, the tone bench at fast read a THD of
--74.6 dB and 52.2 dB of image rejection in 21.1 minutes of CPU. The settle bench read a
-common-mode shift of 2.55 mV at slow (5.30 mV on the schematic), and the noise estimate at tt was
-324.2 uVrms at 27 C and 384.8 uVrms at 125 C.
+netlist (332 coupling capacitors, 142 MOS with the fingers unmerged) in place of the schematic, which
+carries no wire-load estimates, so `make layout` must run before any whole-filter bench.
 
 ## Use
 
@@ -144,35 +141,35 @@ prints a core-minute ledger of the sign-off's simulations (`scripts/ledger.py`: 
 ngspice run, which uses one thread, and twice the flow's wall time, since it runs on two),
 `signoff/pending` and its own wall time.
 
-The results table above comes from a clean-clone run of commit eaf2543 on 2026-12-23 (1,947 s on
-8 cores). That run ended SIGNOFF FAIL for one row, startup_lines at tt, which the design change of
-the same day broke and which is now listed in `signoff/pending`; every other failing row was on the
-list. A second clean-clone run was made of the final commit, which differs from eaf2543 in
-`signoff/pending` and the documents only (below).
+The results table above comes from the clean-clone run of commit 104af1d on 2026-12-24: SIGNOFF
+OPEN for the whole filter (only the model's agreement failed, which is listed) and SIGNOFF PASS for
+the drawn cell, exit 0, in 1,608 s on 8 cores. Its ledger:
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| tone | 3 | 88.5 | 30.6 |
-| multitone | 3 | 86.2 | 29.3 |
-| cal | 42 | 26.0 | 0.9 |
-| startup | 3 | 9.2 | 4.1 |
-| settle, noise, clockgen, hd_settle_small, cal_cmp, stability, cal_leak | 20 | 11.4 | 1.4 |
-| sar_flow | 1 | 3.7 | 1.9 |
-| hd_drawn (signoff/half_delay.toml) | 3 | 2.7 | 0.9 |
-| total | | 227.8 | 30.6 |
+| tone | 3 | 73.9 | 25.4 |
+| multitone | 3 | 73.6 | 24.9 |
+| cal | 42 | 27.3 | 0.9 |
+| startup | 3 | 8.0 | 3.7 |
+| settle | 3 | 3.9 | 1.3 |
+| noise | 2 | 2.0 | 1.1 |
+| clockgen | 3 | 1.5 | 0.6 |
+| hd_settle_small | 3 | 1.4 | 0.5 |
+| cal_cmp | 3 | 0.8 | 0.3 |
+| stability | 3 | 0.7 | 0.3 |
+| cal_leak | 3 | 0.0 | 0.0 |
+| sar_flow | 1 | 2.9 | 1.4 |
+| hd_drawn (signoff/half_delay.toml) | 3 | 1.9 | 0.6 |
 
 The budget is 200 core-minutes with no run over 25 minutes, so that CI fits its 120-minute limit on
-a 2-core machine as well. The whole-circuit benches now integrate with trapezoidal steps, which take a
-quarter fewer iterations than Gear. Run four to six at a time, each took 17 to 25 minutes, but in CI,
-with every cal seed and other work running beside them on the same cores, each took 29 to 31 minutes
-of CPU in that run.
-
-A clean-clone run of 4c37156 (pending list and documents changed only) ended SIGNOFF OPEN for the
-whole filter and SIGNOFF PASS for the drawn cell, exit 0, in 1,595 s on 8 cores, with a ledger of
-190.1 core-minutes and a longest run of 25.1 minutes.
-
-The final clean-clone run, of 589c928 (pending list changed only), ended SIGNOFF OPEN for the whole
-filter and SIGNOFF PASS for the drawn cell, exit 0, in 1,408 s on 8 cores, with every figure as
-above. Its ledger read 168.3 core-minutes for the whole filter and 1.9 for the drawn cell (170.2 in
-all), with a longest run of 22.0 minutes (tone), so the budget was met. The three runs used the same
-decks, and a whole-circuit run took 22 to 31 minutes of CPU depending on what else shared the cores.
+a 2-core machine as well. It is not met: the whole filter read 196.1 core-minutes and the drawn
+cell 1.9 (198.0 in all), and the longest run took 25.4 minutes (tone). A second clean-clone
+run, of d8bad34, ran the sign-off on six cores so that the six whole-circuit runs would not share the
+machine with the cal seeds. It gave the same figures in 2,112 s, with 199.5 and 2.1 core-minutes
+(201.6) and a longest run of 25.7 minutes, so the change was reverted and the final tree equals
+104af1d apart from documents. The whole-circuit runs are most of the ledger, and their CPU time
+depends on the machine: the same tone deck took 21 minutes beside two other runs and 25.4 to 25.7
+minutes in CI. They integrate with trapezoidal steps at reltol 1e-4; a reltol of 1e-3 spoiled the
+THD, and a larger maximum step saved nothing, since the clock edges set the step. The extracted
+half-delay cell has 142 MOS against 84 on the schematic, since its fingers are not merged, which
+adds about 14% to the whole filter's transistors.
