@@ -17,7 +17,8 @@ xcb2 drain vbr mid mid sg13_lv_pmos w=2u l=11.2u as=0.68p ad=0.68p ps=4.68u pd=4
 xcas steer vcas drain drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L 2 keeps it in weak inversion at 1 Iu, so 0.12 V across it at the ramp's top still holds the copy's drain at slow; well on its source, so its drain edge leaks copy current
 
 * cascode bias
-* The replicas need only a current near 1 Iu, since a factor of two moves the copy's drain by about 2 n UT ln 2.
+* Run the replicas at a quarter Iu in quarter-width devices, the master's and the cascode's own
+* current density, since the branch runs for as long as the chip does.
 xbsrc bias vbr vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter of a vbr unit, 0.25 Iu: the level only has to hold, and a full Iu here cost 0.15 uW
 xbdiode bias bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L of a vbn unit
 xbsink vcas bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xbdiode

@@ -63,7 +63,8 @@ two sizes, with them, and with the ramp copy below as well. The worst seed at tt
 
 **Ramp copy.** The copy that charges C_cal is cascoded, so that its drain sits near the master's
 drain voltage (0.26 V of Vsd at fast) instead of 0.76 to 1.1 V. The cascode's gate comes from a
-replica of the master diode and of the cascode. At 125 C a sg13_lv_pmos drain edge leaks from its
+replica of the master diode and of the cascode, run at a quarter Iu with quarter-width devices so
+that they keep the master's and the cascode's current density. At 125 C a sg13_lv_pmos drain edge leaks from its
 well about 110 pA per um of width at 1.2 V of reverse bias, in proportion to the voltage and
 whatever the drain area. A 0.3u sg13_hv_pmos leaks about 1 pA there, and a 2u sg13_lv_pmos finger
 leaks 0.04 pA at tt and 27 C. With their well at vdd, the copy's strings put about 190 pA into the
@@ -450,3 +451,16 @@ with estimated wire loads, because it breaks the loop inside the cell.
     was cascoded: its level shifter drew 1 to 2 Iu in each of two branches. The level now runs at a
     quarter Iu, and S0 and S1 at 6 Iu instead of 7, which leaves the noise estimate at 384.2 uVrms at
     125 C and both loops' phase margins unchanged (noise and stability benches, tt).
+59. **The early phase led by 0.96 ns at ff, 1.32 V and -40 C** (clockgen bench at that crossing),
+    against 1 ns. The short delay taps were 16u by 16u MIM caps (0.38 pF). At 17u by 17u
+    (0.43 pF) the lead is 1.048 ns there and 1.141 ns at fast, with the gap unchanged.
+60. **The clockgen bench then failed its operating point** at ss with bcs passives. A standing
+    supply left ngspice to solve the divider and the delay loops at once, which at ss and -40 C
+    had already needed its last-resort method, and 17u taps did not converge where 16u and 18u
+    did. The bench now ramps the supply from zero in 20 ns, as the whole-circuit benches do, with
+    the same figures at every corner.
+61. **The whole-circuit runs take about 25 minutes of CPU in CI.** Looser tolerances (reltol 1e-3)
+    spoiled the THD, a maximum step of 2 us instead of 0.5 us saved nothing (52,509 against 51,892
+    time points, tone at fast), since the clock edges set the step, and a sign-off on six cores
+    instead of eight gave 25.7 minutes for the longest run against 25.4. The extracted half-delay
+    cell adds 58 MOS per cell, since its fingers are not merged. Listed as ci_budget.
