@@ -130,8 +130,8 @@ in the last column means that the covering bench is listed in ``signoff/pending`
      - serious
      - Shorter search and windows (see R10), and trapezoidal integration in the whole-circuit
        benches; a core-minute ledger with a 200 core-minute budget and no run over 25 minutes.
-     - ledger printed by ``.ci/run`` and recorded in the README; the final run read 198.0
-       core-minutes with a longest run of 25.4 minutes, over its 25 (pending ``ci_budget``)
+     - ledger printed by ``.ci/run`` and recorded in the README; the final run read 216.8
+       core-minutes with a longest run of 28.3 minutes, over the budget (pending ``ci_budget``)
    * - L3
      - The CMFB join switches are PMOS only; at slow the common-mode refresh stops once an output
        swings 0.14 V low, and a half-delay cell held at 0.15 V per side settled 11.5 mV low.

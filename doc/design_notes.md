@@ -462,5 +462,6 @@ with estimated wire loads, because it breaks the loop inside the cell.
 61. **The whole-circuit runs take about 25 minutes of CPU in CI.** Looser tolerances (reltol 1e-3)
     spoiled the THD, a maximum step of 2 us instead of 0.5 us saved nothing (52,509 against 51,892
     time points, tone at fast), since the clock edges set the step, and a sign-off on six cores
-    instead of eight gave 25.7 minutes for the longest run against 25.4. The extracted half-delay
+    instead of eight gave 25.7 minutes for the longest run against 25.4, and the final CI run of
+    18ea1f3 read 28.3 minutes and 216.8 core-minutes with the same decks. The extracted half-delay
     cell adds 58 MOS per cell, since its fingers are not merged. Listed as ci_budget.
