@@ -5,7 +5,7 @@ SIGNOFF := signoff
 CONFIG := signoff/atrimscfilter.toml
 CORNER ?= tt
 
-.PHONY: setup design check-design rtl layout build typical test pytest signoff pending count sim crossings clean
+.PHONY: setup design check-design rtl layout build typical test pytest signoff pending count sim crossings records clean
 
 # Python environment
 setup: .venv/.stamp
@@ -63,6 +63,11 @@ sim: build layout
 CROSSING_JOBS ?= 2
 crossings: build layout
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSING_JOBS)
+
+# Long records of the real-number model, outside CI
+RECORDS ?= doc/records
+records: setup
+	$(PYTHON) -m atrimscfilter.records $(RECORDS) $(if $(PARAMS),--params $(PARAMS)) $(if $(CAL_TABLE),--cal-table $(CAL_TABLE))
 
 pending:
 	@grep -vE '^\s*(#|$$)' signoff/pending || true

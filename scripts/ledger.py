@@ -10,30 +10,40 @@ from pathlib import Path
 FLOW_THREADS = 2
 
 
-def run_seconds(folder):
-    """Seconds from a run's deck being written to its log's last line."""
-    deck, log = folder / "run.sp", folder / "run.log"
-    if not deck.is_file() or not log.is_file():
+def run_seconds(deck):
+    """Seconds from a deck being written to its log's last line."""
+    log = deck.with_suffix(".log")
+    if not log.is_file():
         return None
     return max(log.stat().st_mtime - deck.stat().st_mtime, 0.0)
 
 
-def bench_of(folder, spec):
-    return folder.relative_to(spec).parts[0]
+def decks_of(out):
+    """Every deck that ngspice ran: signoff's run.sp, and the decks that command benches write beside their logs."""
+    for deck in sorted(out.rglob("*.sp")):
+        if deck.name == "run.sp" or deck.with_suffix(".log").is_file():
+            yield deck
+
+
+def group_of(deck, out):
+    """The bench of a run under spec/, or the fault or other folder that holds it."""
+    parts = deck.relative_to(out).parts
+    if parts[0] == "spec":
+        return parts[1]
+    return "/".join(parts[:2])
 
 
 def collect(out):
-    spec = out / "spec"
-    if not spec.is_dir():
-        raise FileNotFoundError(f"{spec}: no sign-off runs found")
+    if not (out / "spec").is_dir():
+        raise FileNotFoundError(f"{out / 'spec'}: no sign-off runs found")
     benches = defaultdict(list)
     missing = []
-    for deck in sorted(spec.rglob("run.sp")):
-        seconds = run_seconds(deck.parent)
+    for deck in decks_of(out):
+        seconds = run_seconds(deck)
         if seconds is None:
-            missing.append(deck.parent)
+            missing.append(deck)
             continue
-        benches[bench_of(deck.parent, spec)].append(seconds)
+        benches[group_of(deck, out)].append(seconds)
     return benches, missing
 
 
@@ -53,7 +63,7 @@ def main(argv=None):
         print(f"ledger: error: {error}", file=sys.stderr)
         return 1
     for folder in missing:
-        print(f"ledger: no time for {folder} (deck or log missing)")
+        print(f"ledger: no time for {folder} (log missing)")
 
     # Print one line a bench, longest first
     total = 0.0
