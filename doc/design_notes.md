@@ -6,8 +6,8 @@ from the schematic unless they say otherwise.
 
 ## Decisions
 
-**Tails.** H1 to H3 run at 7 Iu, H4 and H5 at 4 Iu, and R, S0 and S1 at 7 Iu, so that the OTAs
-draw 100 Iu in all. The H1 to H3 class drives 39 Cu of 7u units once the summers have their larger
+**Tails.** H1 to H3 run at 7 Iu, H4 and H5 at 4 Iu, R at 7 Iu and S0 and S1 at 6 Iu, so that the
+OTAs draw 96 Iu in all. The H1 to H3 class drives 39 Cu of 7u units once the summers have their larger
 unit, and its bench loads it with 52 Cu (a third more, as before). On that load it slews for 39% of
 the slot at 6 Iu and for 33.4 to 33.5% at 7 Iu (settle bench, slow and tt, bias 6% low). H4 and H5
 slew for 28.7 to 29.6% at 4 Iu (hd_settle_small bench), against 38 to 39.5% at 3 Iu.
@@ -111,8 +111,10 @@ The OTAs draw 96 Iu in all, and the bias lines, the reference, the clock and the
 the rest of the supply power. S0 and S1 run at 6 Iu, one less than the other summer, because power
 at tt read 7.08 uW against 7 uW once the ramp copy was cascoded, and each of them drives the 1 pF
 load only in the second half of its slot after settling for the first half. The slewing figures are the worst of tt and
-slow with the bias 6% low. The summers have no settling bench of their own yet, and their settling
-is judged by the whole-circuit rows.
+slow with the bias 6% low. The output summers' own settling bench (settle_s) finds that this is not
+enough: when the multiplexer joins at mid-slot, the 1 pF load still holds the other summer's sample,
+and the charge sharing pulls the summer's output about 40% of the way towards it. The 6 Iu OTA then
+slews and settles again in 7.8 us and is still moving at the end of the slot (failure 62).
 
 **Half-unit cell.** The half-unit cell of the trim DAC is off in every calibration window and on once
 the code is frozen. The search keeps the largest code whose current stays below the target, and the
@@ -178,6 +180,26 @@ side. In the whole filter its `layout` key makes signoff extract the GDS, match 
 extracted netlist (flat, 337 coupling capacitors, 143 MOS of which 40 are charge-injection dummies)
 in every bench that instances half_delay. The stability bench keeps its own copy of the cell's loop
 with estimated wire loads, because it breaks the loop inside the cell.
+
+**Real-number model.** The model in model/ is a slot-level SystemVerilog model with `real` signals,
+one module a cell. Each transfer is a step from the cell's reset value to its charge-transfer target,
+scaled by the static gain (1 - gain_err) / (1 + 1/(a0 beta)), with slewing at the measured slew rate
+and then an exponential with tau = cload/(beta gm), both scaled by the calibrated master current. The
+search is rtl/cal_sar.sv itself, driven by models of the reference and DAC, the ramp and the
+comparator. The model bench (command bench `model`) takes every parameter from block decks in
+benches/model/ at the same corner: a0 and gm of a bare OTA of each tail, gm, slew rate, time constant
+and static gain of each class in its own cell on its real load (the H1 to H3 cell extracted), and the
+DAC's current at codes 0, 16 and 31 with C_cal. The DAC's base is taken end to end (i_code0 over the
+LSB), not as the designed 30 units, because at fast its output mirror compresses the span and a base of
+30 leaves points 4.2 LSB off the fit, against 0.15 LSB end to end.
+
+**Model agreement.** The transistor figure of model_agree is the filter core at its calibrated bias:
+filter_core with the clock generator and the bias lines, fed a master current of exactly C_cal vref / T
+at the corner's MIM, with the 2 kHz tone of the tone bench, for 0.4 ms. The whole-circuit tone run
+would cost 0.85 ms with the calibration. The model runs the same sampled input at the same bias, and
+the gain of the transistor samples against the model's samples is fitted (scale and offset) over
+0.2 to 0.4 ms. Windows that started earlier read up to 0.2 dB off, because the transistor outputs start
+with an offset of about 10 mV that settles over the first 0.15 ms (failure 63).
 
 ## Block interfaces
 
@@ -465,3 +487,38 @@ with estimated wire loads, because it breaks the loop inside the cell.
     instead of eight gave 25.7 minutes for the longest run against 25.4, and the final CI run of
     18ea1f3 read 28.3 minutes and 216.8 core-minutes with the same decks. The extracted half-delay
     cell adds 58 MOS per cell, since its fingers are not merged. Listed as ci_budget.
+62. **The output summers miss their settling budget.** settle_s (S0 and S1 through the multiplexer onto
+    1 pF that holds the other summer's sample, bias 6% low) reads 0.87%, 0.36% and 1.85% of change
+    over the last microsecond at tt, slow and fast against 0.1% (schematic). The multiplexer joins at
+    mid-slot, the charge sharing pulls the output about 40% of the way to the old sample, and the
+    6 Iu OTA ends 0.3 to 2.7% short. The whole-circuit rows hold (interpolation error -38.5 dB at
+    fast), so the error is a fixed linear share of each sample that the designed response does not
+    hold. A seventh tail unit, an earlier join or a buffer on the 1 pF are the fixes; none is built
+    yet, and the row is listed as s_linear_settle.
+63. **The first gain windows of the model bench disagreed with each other.** On the filter core at tt
+    a 2 kHz fit over 0.125 to 0.25 ms read +0.21 dB against the designed output, over 0.15 to 0.3 ms
+    -0.001 dB, and from 0.2 ms on -0.015 to -0.018 dB. The transistor outputs start 10 mV off and the
+    offset settles over the first 0.15 ms. The bench fits the transistor samples against the model's
+    own from 0.2 ms to the end of the 0.4 ms run.
+64. **The filter core's deck found no filter_core.** A command bench gets only the listed cells in its
+    netlist, and filter_core is a level above them. The bench includes circuits/filter_core.sp after
+    the deck's title.
+65. **The model's search never left reset.** rst_n was declared with an initial value of 0, so it had no
+    falling edge and cal_sar's asynchronous reset never fired; every output was unknown. rst_n now
+    starts unknown and is driven to 0 at time 0. Icarus 13 has no associative arrays, so the parameter
+    file is read into two parallel queues.
+66. **The mismatch record with finite-gain cells went past the Rayleigh bound's coverage** (1.15% of
+    4,000 trials beyond 0.0849 dB against 0.5%). The bound leaves out the static gain error of the
+    cells (about -0.006 dB at a0 of 1e4). The record judges the trials with ideal cells against the
+    bound (0.275% beyond) and prints those with finite gain beside them.
+67. **No slip of the common-mode sense capacitors fails stability_cm with a figure.** In the stability
+    bench's reset loops the sense capacitors are the only AC path from the outputs to the common-mode
+    node, so taking them off cmfb (both on vbn, or on the refresh capacitors' plates) leaves no 0 dB
+    crossing and voids the run, which is no catch. The sink-gate slips that keep the path (cmfb on the
+    top devices only, on the bottom sinks only, or on the tail with the sinks on vbn, and one sense
+    capacitor on vbn) read 85 to 104 deg (schematic, tt), since the loop's other poles lie near 1 MHz,
+    far above its 20 to 80 kHz crossing. The fault is listed as fault_cm_sense_gate.
+68. **The drift at a frozen code reaches +8.4% and -11.3% at fast** (drift bench: calibrated at -40 C
+    and run at 125 C, and the reverse; +1.9/-3.3% at tt, -1.1/-0.0% at slow, schematic). The DAC's
+    output mirror runs its diode near 3.6 UT of Vds and its copy at about a volt, so its gain moves
+    with temperature. No row holds it yet.
