@@ -1,5 +1,6 @@
 """Model bench: block parameters, the model and the transistor filter core at one corner."""
 
+import argparse
 import os
 import resource
 import sys
@@ -130,7 +131,12 @@ def run_core(environment, log):
     return inputs, outputs, cpu
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m atrimscfilter.model_bench", description=__doc__)
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="run the block decks and print the model's parameters and class figures only")
+    args = parser.parse_args(argv)
+
     def log(text):
         print(text, flush=True)
 
@@ -146,6 +152,12 @@ def main():
         params_path = environment.directory / "model_params.txt"
         model.write_params(params_path, parameters, counts)
         log(f"model_bench: wrote {params_path}")
+        if args.blocks_only:
+            for name, value in class_figures(blocks).items():
+                print(f"{name} = {value:.7g}")
+            for name in model.PARAMETER_NAMES:
+                print(f"{name} = {parameters[name]:.7g}")
+            return 0
 
         # Transistors at the calibrated bias
         inputs, transistor, transistor_cpu = run_core(environment, log)

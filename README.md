@@ -79,6 +79,20 @@ outside CI, are in `doc/crossings.md`.
 | supply current of the whole circuit under reset after both supply ramps, so that no bias line is left off | at least 2 | 2.9485 | uA | slow | 2.9485 | 5.4918 | met on the schematic |
 | extracted half-delay cell on 52 Cu per side, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.0085952 | % | fast | 0.00040476 | 0.0085952 | met |
 
+## Datasheet and model
+
+The datasheet, written as a user guide with its curves, is [doc/datasheet.md](doc/datasheet.md). The
+real-number SystemVerilog model in `model/` (one module a cell, with the search of `rtl/` unchanged)
+takes its parameters from block decks in `benches/model/` that the `model` bench runs at the same
+corner, and agrees with the transistor filter core on the 2 kHz gain within 0.017 to 0.065 dB. It runs
+in Icarus 29,000 to 45,000 times faster than the transistors on the same 0.4 ms record (model bench,
+`signoff sim` at each corner on this release). `make records` runs its long records: the response
+from 0 to 32 kHz, THD against amplitude, a 16,384-sample spectrum, the calibration over temperature
+and a capacitor-mismatch Monte Carlo against the Rayleigh bound; the committed results, failures too,
+are in `doc/records/records.md`. `scripts/datasheet_plots.py` makes the datasheet's plots from them
+and from the benches' outputs; it needs matplotlib (`.venv/bin/pip install ".[plot]"`), which CI does
+not install.
+
 ## Drawn half-delay cell
 
 ![half-delay cell layout](doc/half_delay_layout.png)
@@ -119,19 +133,21 @@ Other targets:
 | `make count` | counts the devices of the whole circuit |
 | `make sim BENCH=cal CORNER=slow` | runs one bench at one corner while designing |
 | `make crossings` | runs the blocks' short benches at the crossings of the supply and temperature ranges, outside CI, and writes `doc/crossings.md` |
+| `make records PARAMS=... CAL_TABLE=...` | runs the model's long records, outside CI, into `doc/records` |
 
 ## Layout of the repository
 
 | folder | content |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE (the summers are generated from the design) |
-| `rtl/` | the calibration search, SystemVerilog |
+| `rtl/` | the calibration search, SystemVerilog, and its planted fault |
+| `model/` | the real-number model, SystemVerilog |
 | `layout/` | the drawing script of the half-delay cell, its picture script and the planted layout fault |
 | `benches/` | ngspice decks |
 | `atrimscfilter/` | filter design, measurements and the noise sum (Python, numpy and scipy) |
 | `signoff/` | the sign-off configurations (whole filter, drawn half-delay cell), the locked limits and the pending list |
-| `scripts/` | build and bench helpers, and the crossings' configuration and runner, which CI does not run |
-| `doc/` | design notes, the design review and the results at the crossings |
+| `scripts/` | build and bench helpers, the datasheet's plot script and the model's temperature table, and the crossings' configuration and runner, which CI does not run |
+| `doc/` | the datasheet and its plots, design notes, the design review, the model's records and the results at the crossings |
 | `tests/` | pytest cases; `tests/cases/` holds inputs that the project wrote |
 
 ## CI
