@@ -522,3 +522,9 @@ with an offset of about 10 mV that settles over the first 0.15 ms (failure 63).
     and run at 125 C, and the reverse; +1.9/-3.3% at tt, -1.1/-0.0% at slow, schematic). The DAC's
     output mirror runs its diode near 3.6 UT of Vds and its copy at about a volt, so its gain moves
     with temperature. No row holds it yet.
+69. **The S-class fault's rerun of the model bench stopped at slow.** In the clean-clone CI run of
+    40a9ddd the faulted filter core stopped with a time step too small at vcm at 0.172 ms (slow), so
+    the row had no value there and signoff counted no catch, although tt and fast read -16.5% and
+    -16.7% against -10%. The S-class rows now read a bench of the block decks alone (model_blocks),
+    which catches the fault at slow too (-16.1% gm, -18.5% slew) and costs the fault's rerun about
+    8 core-minutes instead of 33.5.
