@@ -528,3 +528,21 @@ with an offset of about 10 mV that settles over the first 0.15 ms (failure 63).
     -16.7% against -10%. The S-class rows now read a bench of the block decks alone (model_blocks),
     which catches the fault at slow too (-16.1% gm, -18.5% slew) and costs the fault's rerun about
     8 core-minutes instead of 33.5.
+70. **More tail units alone do not settle the output summers in half a slot.** settle_s at fast with
+    the S0 and S1 OTAs at 8 and 12 Iu (schematic, scratch copies of the bench) read 0.76% and 0.116%
+    against 0.1%, from 1.85% at 6 Iu. After the join the summer moves 2.4 pF (the 1 pF load, its
+    wire, Cf in series with the inputs and the sense capacitors) with a feedback factor near 0.4, and
+    its pair already runs near 31 /V, so only current buys gm. Not adopted: twice the tail is about
+    0.7 uW.
+71. **An earlier join did not settle them either.** With the multiplexer joining at a quarter of the
+    slot the row read 0.34% at fast (6 Iu) and 0.15% (7 Iu); at 0.35 of the slot 0.62% and 0.32%
+    (settle_s at fast, schematic, scratch copies). The summer has not finished its own transfer at a
+    quarter slot, so the kick meets a larger error and the extra time is spent slewing.
+72. **A join for the whole transfer slot settles them only with a seventh unit.** With the
+    multiplexer on for the whole transfer slot, as in the plan's timing table, settle_s read 0.062%
+    at tt, 0.013% at slow and 0.258% at fast with 6 Iu, and 0.014%, 0.0035% and 0.089% with 7 Iu
+    (schematic, scratch copies). The seventh unit on both summers adds about 4 Iu of supply, some
+    0.23 uW at tt, which leaves the power row about 6.99 uW against 7 (an estimate, not a run). The
+    output would also lose its held half slot, and its THD on the continuous waveform was not run.
+    The design keeps the mid-slot join until the bias rework frees the ramp copy's current after
+    cal_done, and the row stays listed as s_linear_settle.
