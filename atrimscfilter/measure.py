@@ -32,12 +32,13 @@ CHARGE_THRESHOLD = 5e-9
 DAC_OFFSET_UNITS = 30.5
 DAC_MID_UNITS = 46.0
 CODE_BITS = 5
-OTA_MULTIPLES = {6: 12, 4: 8, 3: 6}
+# Supply current of one OTA of each class the bench holds, in Iu: its two folding sources of nt Iu each
+OTA_MULTIPLES = {7: 14, 6: 12, 4: 8}
 
 INPUT_COLUMNS = ("v(xinp)", "v(xinn)")
 OUTPUT_COLUMNS = ("v(outp)", "v(outn)")
-CAL_COLUMNS = ("v(rst_n)", "v(cal_done)", "v(ramp)", "i(vramp)", "i(vcopy)",
-               "i(vota6)", "i(vota4)", "i(vota3)") + tuple(f"v(code{k})" for k in range(CODE_BITS))
+CAL_COLUMNS = (("v(rst_n)", "v(cal_done)", "v(ramp)", "i(vramp)", "i(vmaster)")
+               + tuple(f"i(vota{tail})" for tail in OTA_MULTIPLES) + tuple(f"v(code{k})" for k in range(CODE_BITS)))
 
 
 class MeasureError(Exception):
@@ -395,12 +396,12 @@ def measure_cal(record, timing=Timing(), vdd=VDD, vref=VREF, span=AVERAGE_SPAN, 
     # Read the code and the settled currents
     code = read_code([record[f"v(code{k})"][-1] for k in range(CODE_BITS)], vdd)
     averages = {}
-    for name in ("i(vcopy)", "i(vota6)", "i(vota4)", "i(vota3)"):
+    for name in ("i(vmaster)",) + tuple(f"i(vota{tail})" for tail in OTA_MULTIPLES):
         averages[name] = time_average(time, record[name], end - span, end)
         if averages[name] <= 0:
             raise MeasureError(f"{name} averages {averages[name]:.4g} A; the bench must give it as a "
                                "positive current")
-    unit = averages["i(vcopy)"] / (DAC_OFFSET_UNITS + code)
+    unit = averages["i(vmaster)"] / (DAC_OFFSET_UNITS + code)
     errors = bias_errors({tail: averages[f"i(vota{tail})"] for tail in OTA_MULTIPLES}, iu_target)
 
     figures = {

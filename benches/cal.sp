@@ -13,49 +13,78 @@ calibration of the bias against c_cal
 .param period=15.625u
 
 * supply and stimulus
-vsup vdd 0 {vdd}
+* Ramp the supply and the references from zero, as in the whole-circuit benches. The operating point
+* is then the trivial one at zero volts, and the reference starts through its own start-up circuit.
+* On a static supply Newton's method found no operating point, and the fallback left the search's
+* latches in whatever state it reached.
+vsup vdd 0 pwl(0 0 5u {vdd})
 vclk clk_src 0 pulse(0 {vdd} {period-2.5n} 5n 5n {period/2-5n} {period})
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 10u 0 10.005u {vdd})
 rrst rst_src rst_n 1k
-vvref vref_src 0 0.5
+vvref vref_src 0 pwl(0 0 5u 0.5)
 rvref vref_src vref 10k
-vvcm vcm_src 0 {vdd/2}
+vvcm vcm_src 0 pwl(0 0 5u {vdd/2})
 rvcm vcm_src vcm 10k
 
 * reference and trim
+* The master current reaches the lines through a 0 V source, since the ramp copy is off after cal_done.
 xbias praw vdd 0 bias
-xdac praw imaster code0 code1 code2 code3 code4 half_on vdd 0 trim_dac
+xdac praw dac code0 code1 code2 code3 code4 half_on vdd 0 trim_dac
+vmaster imaster dac 0
 xlines imaster vbr vbn vbp vcn vcp vdd 0 bias_lines
 
 * ramp, comparator and search
 vcopy vdd copy_src 0
+vrampsup vdd ramp_vdd 0
 vramp cbot 0 0
-xramp vbr vref window windowb ramp_reset ramp cbot copy_src vdd 0 cal_ramp
+xramp vbr vref window windowb ramp_reset cal_done ramp cbot copy_src ramp_vdd 0 cal_ramp
 xcmp ramp vref strobe cmp_clk decision vdd 0 strongarm
 xsar clk rst_n decision code0 code1 code2 code3 code4 window windowb ramp_reset strobe cmp_clk
 + half_on cal_done vdd 0 cal_sar
 
-* one ota of each class
+* one ota of each class the filter uses
+* H1 to H3 and R have a tail of 7 Iu, S0 and S1 of 6 Iu, H4 and H5 of 4 Iu.
+vota7 vdd vdd7 0
+xota7 vcm vcm vcm vcm vbn vbn vbp vcn vcp vdd7 0 ota nt=7
 vota6 vdd vdd6 0
 xota6 vcm vcm vcm vcm vbn vbn vbp vcn vcp vdd6 0 ota nt=6
 vota4 vdd vdd4 0
 xota4 vcm vcm vcm vcm vbn vbn vbp vcn vcp vdd4 0 ota nt=4
-vota3 vdd vdd3 0
-xota3 vcm vcm vcm vcm vbn vbn vbp vcn vcp vdd3 0 ota nt=3
 
 .control
 * link the compiled search into the run folder, where ivlng looks for it
 shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
 
-save rst_n cal_done ramp vramp#branch vcopy#branch vota6#branch vota4#branch vota3#branch
-+ code0 code1 code2 code3 code4 window strobe cmp_clk decision vbr praw
-tran 100n 340u
+save rst_n cal_done ramp vramp#branch vcopy#branch vrampsup#branch vmaster#branch
++ vota7#branch vota6#branch vota4#branch
++ code0 code1 code2 code3 code4 window strobe cmp_clk decision vbr praw vdd
+* Run 100 us past cal_done, so that the last 50 us, where the currents are read, start after the
+* lines have settled from the code step and the ramp branch turning off (about 30 us at tt).
+tran 100n 380u
 
 * cycles from reset release to cal_done
 meas tran t_done when v(cal_done)=0.6 rise=1
 let cycles = (t_done - 10u)/15.625u
 print cycles
+
+* supply of the ramp branch before and after cal_done
+meas tran copy_on avg i(vcopy) from={t_done-5u} to=t_done
+meas tran rampsup_on avg i(vrampsup) from={t_done-5u} to=t_done
+meas tran copy_off avg i(vcopy) from=330u to=380u
+meas tran rampsup_off avg i(vrampsup) from=330u to=380u
+meas tran vsup_end find v(vdd) at=380u
+let ramp_on_na = (copy_on + rampsup_on)*1e9
+let ramp_off_na = (copy_off + rampsup_off)*1e9
+let ramp_saved_nw = (ramp_on_na - ramp_off_na)*vsup_end
+
+* largest class against the master current across cal_done, which also steps the code and the half unit
+meas tran master_on avg i(vmaster) from={t_done-5u} to=t_done
+meas tran master_off avg i(vmaster) from=330u to=380u
+meas tran ota_on avg i(vota7) from={t_done-5u} to=t_done
+meas tran ota_off avg i(vota7) from=330u to=380u
+let line_shift_pct = ((ota_off/master_off)/(ota_on/master_on) - 1)*100
+print ramp_on_na ramp_off_na ramp_saved_nw line_shift_pct
 
 * copy current drift inside each window and charge that reaches c_cal
 let drift_worst_pct = 0
@@ -117,6 +146,7 @@ print charge1_pct charge2_pct charge3_pct charge4_pct charge5_pct charge_worst_p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata cal.dat v(rst_n) v(cal_done) v(ramp) i(vramp) i(vcopy) i(vota6) i(vota4) i(vota3) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata cal.dat v(rst_n) v(cal_done) v(ramp) i(vramp) i(vcopy) i(vrampsup) i(vmaster) i(vota7) i(vota6)
++ i(vota4) v(vbr) v(code0) v(code1) v(code2) v(code3) v(code4)
 .endc
 .end

@@ -26,11 +26,12 @@ xlines imaster vbr vbn vbp vcn vcp vdd 0 bias_lines
 vwin window 0 0
 vwinb windowb 0 {vdd}
 vrst ramp_reset 0 0
+vdone cal_done 0 0
 vstrobe strobe 0 0
 vcmp cmp_clk 0 0
 vcopy vdd copy_src 0
 vramp cbot 0 0
-xramp vbr vref window windowb ramp_reset ramp cbot copy_src vdd 0 cal_ramp
+xramp vbr vref window windowb ramp_reset cal_done ramp cbot copy_src vdd 0 cal_ramp
 xcmp ramp vref strobe cmp_clk decision vdd 0 strongarm
 
 * hold the ramp at vref and read what flows into it

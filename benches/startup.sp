@@ -41,7 +41,7 @@ xclk_slow clk_slow rst_slow sa san sae saen sb sbn sbe sben ma man mb mbn frame_
 xref_slow praw vdd_slow 0 bias
 xdac_slow praw imaster 0 0 0 0 0 0 vdd_slow 0 trim_dac
 xlines_slow imaster vbr vbn vbp vcn vcp vdd_slow 0 bias_lines
-xramp_slow vbr vref_slow 0 vdd_slow vdd_slow ramp 0 vdd_slow vdd_slow 0 cal_ramp
+xramp_slow vbr vref_slow 0 vdd_slow vdd_slow 0 ramp 0 vdd_slow vdd_slow 0 cal_ramp
 xcmp_slow ramp vref_slow 0 0 decision vdd_slow 0 strongarm
 xrstinv_slow rsth_slow rst_slow vdd_slow 0 sg13g2_inv_1
 xcore_slow inp_slow inn_slow outp_slow outn_slow vcm_slow sa san sae saen sb sbn sbe sben ma man mb mbn rsth_slow

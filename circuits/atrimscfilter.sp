@@ -15,7 +15,7 @@ xclk clk rst_n sa san sae saen sb sbn sbe sben ma man mb mbn frame vdd vss clock
 xref praw vdd vss bias
 xdac praw imaster code0 code1 code2 code3 code4 half_on vdd vss trim_dac
 xlines imaster vbr vbn vbp vcn vcp vdd vss bias_lines
-xramp vbr vref window windowb ramp_reset ramp vss vdd vdd vss cal_ramp
+xramp vbr vref window windowb ramp_reset cal_done ramp vss vdd vdd vss cal_ramp
 xcmp ramp vref strobe cmp_clk decision vdd vss strongarm
 xsar clk rst_n decision code0 code1 code2 code3 code4 window windowb ramp_reset strobe cmp_clk
 + half_on cal_done vdd vss cal_sar

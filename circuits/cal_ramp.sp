@@ -1,5 +1,5 @@
 * calibration ramp on c_cal
-.subckt cal_ramp vbr vref window windowb ramp_reset ramp cbot vsrc vdd vss
+.subckt cal_ramp vbr vref window windowb ramp_reset cal_done ramp cbot vsrc vdd vss
 
 * ramp copy
 * Put the lower halves in a well of their own on the midpoint. At 125 C a drain edge leaks from its
@@ -19,11 +19,25 @@ xcas steer vcas drain drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 * cascode bias
 * Run the replicas at a quarter Iu in quarter-width devices, the master's and the cascode's own
 * current density, since the branch runs for as long as the chip does.
-xbsrc bias vbr vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter of a vbr unit, 0.25 Iu: the level only has to hold, and a full Iu here cost 0.15 uW
+xbsrc bias vbr feed vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter of a vbr unit, 0.25 Iu: the level only has to hold, and a full Iu here cost 0.15 uW
 xbdiode bias bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L of a vbn unit
-xbsink vcas bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xbdiode
+xbsink sinkd bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xbdiode
 xrep rep rep vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter vbr unit at 0.25 Iu, the master's density, so rep sits at the master's drain
 xlev vcas vcas rep rep sg13_lv_pmos w=0.25u l=0.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u  ; xcas at a quarter width for the quarter current, well on its source as there
+
+* off after calibration
+* Stop the copy by pulling the cascode gate to vdd rather than by a switch in the copy's source,
+* whose drop would move the copy against the master. The copy's drain then rises to its source and
+* the strings sit at zero Vds with their gates still on vbr, so vbr keeps its load. Cut the replica
+* branch at both ends and park bias at vss. Use thick oxide where a switch stands off the supply,
+* because at fast and 125 C a 2u/20u-class NMOS at zero Vgs still passes 8 nA and a short thin
+* switch 16 nA, which left 29 nA of the 75 nA running.
+xdonep doneb cal_done vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; thick oxide, it stands off vdd for as long as the chip runs
+xdonen doneb cal_done vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, it only stands off during calibration
+xbhead feed cal_done vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; header of the replica source; its drop only lowers a level that has to hold
+xbcut vcas doneb sinkd vss sg13_hv_nmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; drops 1 mV at slow to 0.12 V at fast, and xbsink keeps its 0.2 V of Vds at slow
+xcasoff vcas doneb vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long, so its leakage into vcas during calibration stays far below the replicas' 12 nA
+xbiasoff bias cal_done vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long for the same reason, against the 12 nA of xbdiode
 
 * steering
 * Tie the steering wells to vref, because at vdd their drain junctions leak 90 pA/um into the ramp at fast.

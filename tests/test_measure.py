@@ -151,10 +151,10 @@ def test_trim_formulas():
 
 def test_bias_errors_signed_by_tail():
     iu = 50e-9
-    errors = measure.bias_errors({6: 12 * iu * 1.02, 4: 8 * iu * 0.95, 3: 6 * iu}, iu)
-    assert errors[6] == pytest.approx(2.0)
-    assert errors[4] == pytest.approx(-5.0)
-    assert errors[3] == pytest.approx(0.0, abs=1e-9)
+    errors = measure.bias_errors({7: 14 * iu * 1.02, 6: 12 * iu * 0.95, 4: 8 * iu}, iu)
+    assert errors[7] == pytest.approx(2.0)
+    assert errors[6] == pytest.approx(-5.0)
+    assert errors[4] == pytest.approx(0.0, abs=1e-9)
 
 
 # Tone fit
@@ -380,7 +380,7 @@ def cal_record(path, c_cal=1.6e-12, code=13, ideal=13.2, tail_errors=(0.02, -0.0
                windows=(12, 17, 22, 27, 32), end=0.8e-3, drop=None, vdd=1.2):
     slot = TIMING.slot
     iu = c_cal * 0.5 / slot
-    unit = iu / (30.5 + ideal)
+    unit = iu / (measure.DAC_OFFSET_UNITS + ideal)
     release = 10e-6
     done = release + done_cycles * slot
     window_starts = [release + k * slot for k in windows]
@@ -409,7 +409,7 @@ def cal_record(path, c_cal=1.6e-12, code=13, ideal=13.2, tail_errors=(0.02, -0.0
         "v(cal_done)": np.interp(time, [done - 1e-9, done + 1e-9], [0, vdd]),
         "v(ramp)": ramp,
         "i(vramp)": current,
-        "i(vcopy)": np.full_like(time, (30.5 + code) * unit),
+        "i(vmaster)": np.full_like(time, (measure.DAC_OFFSET_UNITS + code) * unit),
     }
     for (tail, multiple), error in zip(measure.OTA_MULTIPLES.items(), tail_errors):
         columns[f"i(vota{tail})"] = np.full_like(time, multiple * iu * (1 + error))
@@ -436,10 +436,11 @@ def test_cal_known_answers(tmp_path):
     assert figures["ideal_code"] == pytest.approx(13.2, abs=1e-6)
     assert figures["trim_step_err_lsb"] == pytest.approx(-0.2, abs=1e-6)
     assert figures["code_margin_lsb"] == 13
-    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (46 / 43.7 - 1), abs=1e-6)
-    assert figures["bias_err_6_pct"] == pytest.approx(2.0, abs=1e-6)
-    assert figures["bias_err_4_pct"] == pytest.approx(-5.0, abs=1e-6)
-    assert figures["bias_err_3_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["untrimmed_err_pct"] == pytest.approx(
+        100 * (measure.DAC_MID_UNITS / (measure.DAC_OFFSET_UNITS + 13.2) - 1), abs=1e-6)
+    assert figures["bias_err_7_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["bias_err_6_pct"] == pytest.approx(-5.0, abs=1e-6)
+    assert figures["bias_err_4_pct"] == pytest.approx(1.0, abs=1e-6)
     assert figures["bias_err_pct"] == pytest.approx(5.0, abs=1e-6)
 
 
@@ -473,3 +474,44 @@ def test_cal_missing_column_fails(tmp_path):
     path = cal_record(tmp_path / "cal.dat", drop="i(vota4)")
     with pytest.raises(MeasureError, match=r"missing column\(s\) i\(vota4\)"):
         measure.read_record(path, measure.CAL_COLUMNS)
+
+
+@pytest.mark.parametrize("column", ["i(vota7)", "i(vmaster)"])
+def test_cal_without_a_class_or_the_master_fails(tmp_path, column):
+    path = cal_record(tmp_path / "cal.dat", drop=column)
+    with pytest.raises(MeasureError, match="missing column"):
+        measure.read_record(path, measure.CAL_COLUMNS)
+
+
+def test_cal_classes_are_those_of_the_filter():
+    assert measure.OTA_MULTIPLES == {7: 14, 6: 12, 4: 8}
+
+
+def test_cal_scales_each_class_by_its_own_multiple(tmp_path):
+    # Give every class the same supply current; only the 6 Iu class then reads on target
+    path = cal_record(tmp_path / "cal.dat", tail_errors=(0, 0, 0))
+    record = measure.read_record(path, measure.CAL_COLUMNS)
+    for tail in measure.OTA_MULTIPLES:
+        record[f"i(vota{tail})"] = record["i(vota6)"].copy()
+    figures = measure.measure_cal(record)
+    assert figures["bias_err_6_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["bias_err_7_pct"] == pytest.approx(100 * (12 / 14 - 1), abs=1e-6)
+    assert figures["bias_err_4_pct"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["bias_err_pct"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_cal_takes_the_unit_from_the_master_after_done(tmp_path):
+    # A copy current that stops at cal_done is no longer in the record; halving the master halves the unit
+    path = cal_record(tmp_path / "cal.dat")
+    record = measure.read_record(path, measure.CAL_COLUMNS)
+    full = measure.measure_cal(record)["unit_na"]
+    record["i(vmaster)"] = record["i(vmaster)"] / 2
+    assert measure.measure_cal(record)["unit_na"] == pytest.approx(full / 2, rel=1e-9)
+
+
+def test_cal_master_in_the_wrong_sense_fails(tmp_path):
+    path = cal_record(tmp_path / "cal.dat")
+    record = measure.read_record(path, measure.CAL_COLUMNS)
+    record["i(vmaster)"] = -record["i(vmaster)"]
+    with pytest.raises(MeasureError, match="positive current"):
+        measure.measure_cal(record)
