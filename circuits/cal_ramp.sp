@@ -18,7 +18,7 @@ xcas steer vcas drain drain sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u 
 
 * cascode bias
 * Run the replicas at a quarter Iu in quarter-width devices, the master's and the cascode's own
-* current density, since the branch runs for as long as the chip does.
+* current density.
 xbsrc bias vbr feed vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; a quarter of a vbr unit, 0.25 Iu: the level only has to hold, and a full Iu here cost 0.15 uW
 xbdiode bias bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; W/L of a vbn unit
 xbsink sinkd bias vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xbdiode
