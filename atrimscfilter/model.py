@@ -39,9 +39,9 @@ DONE_LINE = "atrimscfilter_model: done"
 PERIOD = 15.625e-6
 VREF = 0.5
 C_CAL = 1.5e-12
-BASE_UNITS = 30
-# 46.4 units of the target, so that the search ends at code 16 with 30.5 + 16 units, 0.2% high
-UNIT_CURRENT = C_CAL * VREF / PERIOD / 46.4
+BASE_UNITS = 11
+# 22.4 units of the target, so that the search ends at code 11 with 11.5 + 11 units, 0.4% high
+UNIT_CURRENT = C_CAL * VREF / PERIOD / 22.4
 
 # Nominal OTA classes at their designed tails and loads
 TAIL_UNITS = {"r": 7, "h": 7, "hs": 4, "s": 6}

@@ -2,15 +2,18 @@
 .subckt bias praw vdd vss
 
 * pmos mirror
-xp1 praw praw vdd vdd sg13_lv_pmos w=32u l=20u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u  ; 64 fingers equal to the dac unit, so K = 64 centres the codes of the slow and fast corners
-xp2 ng praw vdd vdd sg13_lv_pmos w=32u l=20u ng=64 as=6.23p ad=6.08p ps=57.92u pd=56.32u  ; equal to xp1 for a 1:1 loop
+xp1 praw praw vdd vdd sg13_lv_pmos w=13u l=20u ng=26 as=2.62p ad=2.47p ps=24.48u pd=22.88u  ; 26 fingers equal to the dac unit, which centres the found code over the crossings of process, passives, supply and temperature
+xp2 ng praw vdd vdd sg13_lv_pmos w=13u l=20u ng=26 as=2.62p ad=2.47p ps=24.48u pd=22.88u  ; equal to xp1 for a 1:1 loop
 
 * threshold loop
-* Use rppd rather than rhigh, because the rhigh corners (-25 % to +25 %) spread the untrimmed current past what the dac spans.
+* Use rppd for most of the string rather than rhigh, because the rhigh corners (-25 % to +25 %) spread the
+* untrimmed current past what the dac spans. A short rhigh tail, 7 % of the string, flattens the current at a
+* frozen code from -40 to 125 C now that the dac's output mirror no longer gains with temperature.
 xm2 praw ng ns vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; follower that closes the loop, not critical
 xm1 ng ns vss vss sg13_lv_nmos w=0.3u l=50u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, so its vgs is flat in temperature and rises at ss as rppd does at wcs
 xr1 ns mid vss rppd w=0.5u l=7000u  ; rppd, its +170 ppm/K meets the slight rise of the xm1 vgs
-xr2 mid vss vss rppd w=0.5u l=7000u  ; second half of the 7.2 Mohm string
+xr2 mid tail vss rppd w=0.5u l=5970u  ; second half of the string
+xr3 tail vss vss rhigh w=0.5u l=195u  ; 0.53 Mohm of rhigh, whose -2300 ppm/K trims the string's rise
 
 * start-up
 * Release the kick by the core current, not by ng: the supply ramp couples ng up to 0.5 V through the

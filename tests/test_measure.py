@@ -140,12 +140,12 @@ def test_harmonic_distortion_known_answer():
 
 def test_trim_formulas():
     iu = 48e-9
-    unit = iu / 44.7
+    unit = iu / 25.7
     figures = measure.trim_figures(14, unit, iu)
     assert figures["ideal_code"] == pytest.approx(14.2)
     assert figures["trim_step_err_lsb"] == pytest.approx(-0.2)
     assert figures["code_margin_lsb"] == 14
-    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (46 / 44.7 - 1))
+    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (27 / 25.7 - 1))
     assert measure.trim_figures(29, unit, iu)["code_margin_lsb"] == 2
 
 
@@ -380,7 +380,7 @@ def cal_record(path, c_cal=1.6e-12, code=13, ideal=13.2, tail_errors=(0.02, -0.0
                windows=(12, 17, 22, 27, 32), end=0.8e-3, drop=None, vdd=1.2):
     slot = TIMING.slot
     iu = c_cal * 0.5 / slot
-    unit = iu / (30.5 + ideal)
+    unit = iu / (11.5 + ideal)
     release = 10e-6
     done = release + done_cycles * slot
     window_starts = [release + k * slot for k in windows]
@@ -409,7 +409,7 @@ def cal_record(path, c_cal=1.6e-12, code=13, ideal=13.2, tail_errors=(0.02, -0.0
         "v(cal_done)": np.interp(time, [done - 1e-9, done + 1e-9], [0, vdd]),
         "v(ramp)": ramp,
         "i(vramp)": current,
-        "i(vcopy)": np.full_like(time, (30.5 + code) * unit),
+        "i(vcopy)": np.full_like(time, (11.5 + code) * unit),
     }
     for (tail, multiple), error in zip(measure.OTA_MULTIPLES.items(), tail_errors):
         columns[f"i(vota{tail})"] = np.full_like(time, multiple * iu * (1 + error))
@@ -436,7 +436,7 @@ def test_cal_known_answers(tmp_path):
     assert figures["ideal_code"] == pytest.approx(13.2, abs=1e-6)
     assert figures["trim_step_err_lsb"] == pytest.approx(-0.2, abs=1e-6)
     assert figures["code_margin_lsb"] == 13
-    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (46 / 43.7 - 1), abs=1e-6)
+    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (27 / 24.7 - 1), abs=1e-6)
     assert figures["bias_err_6_pct"] == pytest.approx(2.0, abs=1e-6)
     assert figures["bias_err_4_pct"] == pytest.approx(-5.0, abs=1e-6)
     assert figures["bias_err_3_pct"] == pytest.approx(1.0, abs=1e-6)

@@ -109,7 +109,7 @@ def test_low_slew_rate_limits_the_output(vvp, tmp_path):
     assert np.max(np.abs(calibrated.samples[later] - np.clip(designed[later], -limit, limit))) < 1e-6
 
 
-@pytest.mark.parametrize("target_units, code", [(46.4, 16), (40.7, 10), (35.2, 5)])
+@pytest.mark.parametrize("target_units, code", [(23.2, 12), (21.7, 10), (16.2, 5)])
 def test_calibration_trace(vvp, tmp_path, target_units, code):
     unit_target = model.C_CAL * model.VREF / model.PERIOD
     parameters = model.nominal_parameters(COUNTS) | {"unit_current": unit_target / target_units}
@@ -118,7 +118,7 @@ def test_calibration_trace(vvp, tmp_path, target_units, code):
     print(f"target {target_units} units: code {result['code']} after {result['cycles']:.2f} cycles")
     assert result["code"] == code
     assert result["cycles"] == pytest.approx(17 + (TIMING.first_slot - TIMING.reset_release) / model.PERIOD)
-    assert result["master_current"] == pytest.approx(unit_target / target_units * (30.5 + code), rel=1e-9)
+    assert result["master_current"] == pytest.approx(unit_target / target_units * (11.5 + code), rel=1e-9)
     assert np.sum(run.cal["window"]) == 5
     assert np.sum(run.cal["strobe"]) == 5
 
