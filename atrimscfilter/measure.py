@@ -29,8 +29,8 @@ VREF = 0.5
 VDD = 1.2
 AVERAGE_SPAN = 50e-6
 CHARGE_THRESHOLD = 5e-9
-DAC_OFFSET_UNITS = 30.5
-DAC_MID_UNITS = 46.0
+DAC_OFFSET_UNITS = 11.5
+DAC_MID_UNITS = 27.0
 CODE_BITS = 5
 # Supply current of one OTA of each class the bench holds, in Iu: its two folding sources of nt Iu each
 OTA_MULTIPLES = {7: 14, 6: 12, 4: 8}

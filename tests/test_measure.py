@@ -140,12 +140,12 @@ def test_harmonic_distortion_known_answer():
 
 def test_trim_formulas():
     iu = 48e-9
-    unit = iu / 44.7
+    unit = iu / 25.7
     figures = measure.trim_figures(14, unit, iu)
     assert figures["ideal_code"] == pytest.approx(14.2)
     assert figures["trim_step_err_lsb"] == pytest.approx(-0.2)
     assert figures["code_margin_lsb"] == 14
-    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (46 / 44.7 - 1))
+    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (27 / 25.7 - 1))
     assert measure.trim_figures(29, unit, iu)["code_margin_lsb"] == 2
 
 
@@ -436,8 +436,7 @@ def test_cal_known_answers(tmp_path):
     assert figures["ideal_code"] == pytest.approx(13.2, abs=1e-6)
     assert figures["trim_step_err_lsb"] == pytest.approx(-0.2, abs=1e-6)
     assert figures["code_margin_lsb"] == 13
-    assert figures["untrimmed_err_pct"] == pytest.approx(
-        100 * (measure.DAC_MID_UNITS / (measure.DAC_OFFSET_UNITS + 13.2) - 1), abs=1e-6)
+    assert figures["untrimmed_err_pct"] == pytest.approx(100 * (27 / 24.7 - 1), abs=1e-6)
     assert figures["bias_err_7_pct"] == pytest.approx(2.0, abs=1e-6)
     assert figures["bias_err_6_pct"] == pytest.approx(-5.0, abs=1e-6)
     assert figures["bias_err_4_pct"] == pytest.approx(1.0, abs=1e-6)
