@@ -8,7 +8,7 @@ module cal_sar_tb;
   localparam real PERIOD_S = PERIOD_NS * 1.0e-9;
   localparam real C_CAL = 1.5e-12;
   localparam real VREF = 0.5;
-  localparam real BASE_UNITS = 30.0;
+  localparam real BASE_UNITS = 11.0;
   localparam real SPAN_UNITS = 32.0;
   localparam real TIME_TOLERANCE_NS = 0.001;
   localparam int DONE_CYCLES = 19;
@@ -290,28 +290,28 @@ module cal_sar_tb;
           "reset held over the first edges");
 
     // sweep the target in quarter units across the span and past both ends
-    $display("cal_sar_tb: sweeping the target from 26.125 to 65.875 units in quarter units");
+    $display("cal_sar_tb: sweeping the target from 7.125 to 46.875 units in quarter units");
     context_name = "sweep";
-    for (int quarter = 4 * 26; quarter < 4 * 66; quarter++) begin
+    for (int quarter = 4 * 7; quarter < 4 * 47; quarter++) begin
       calibrate(quarter / 4.0 + 0.125, 0.0, 0.4 * PERIOD_NS, code, cycles);
     end
 
     // check both ends of the span
     $display("cal_sar_tb: targets far beyond both ends");
     context_name = "ends";
-    calibrate(10.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(3.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 0 && cal_done, "target far below the span leaves code 0");
-    calibrate(29.9, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(10.9, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 0 && cal_done, "target just below the span leaves code 0");
-    calibrate(62.1, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(43.1, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 31 && cal_done, "target just above the span leaves code 31");
-    calibrate(120.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(100.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 31 && cal_done, "target far above the span leaves code 31");
 
     // round at the half step: just below and just above each boundary
-    $display("cal_sar_tb: half-unit rounding at every boundary from 31 to 61 units");
+    $display("cal_sar_tb: half-unit rounding at every boundary from 12 to 42 units");
     context_name = "rounding";
-    for (int boundary = 31; boundary <= 61; boundary++) begin
+    for (int boundary = 12; boundary <= 42; boundary++) begin
       calibrate(boundary - 0.01, 0.0, 0.4 * PERIOD_NS, code_below, cycles);
       calibrate(boundary + 0.01, 0.0, 0.4 * PERIOD_NS, code_above, cycles);
       check(code_above == code_below + 1, "targets either side of a half step take adjacent codes");
@@ -321,7 +321,7 @@ module cal_sar_tb;
     $display("cal_sar_tb: comparator offsets of 3 and 5 mV either way");
     context_name = "offset";
     offsets = '{3.0e-3, -3.0e-3, 5.0e-3, -5.0e-3};
-    offset_targets = '{32.0, 45.0, 60.0};
+    offset_targets = '{27.0, 34.0, 41.0};
     foreach (offsets[i]) begin
       foreach (offset_targets[j]) begin
         real target;

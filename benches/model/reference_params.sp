@@ -56,13 +56,13 @@ let c_cal = -i_cal/1000
 let iu_target = c_cal*0.5/15.625u
 let c_cal_formula_err_pct = 100*(c_formula_pf*1e-12/c_cal - 1)
 
-* unit current, fitted to unit*(30 + code) over the three codes; the step and the base from the end
+* unit current, fitted to unit*(11 + code) over the three codes; the step and the base from the end
 * codes, and the linearity of code 16 against them
 let lsb_current = (i_code31 - i_code0)/31
-let unit_current = (30*i_code0 + 46*i_code16 + 61*i_code31)/(30*30 + 46*46 + 61*61)
-let fit_err0 = i_code0/unit_current - 30
-let fit_err16 = i_code16/unit_current - 46
-let fit_err31 = i_code31/unit_current - 61
+let unit_current = (11*i_code0 + 27*i_code16 + 42*i_code31)/(11*11 + 27*27 + 42*42)
+let fit_err0 = i_code0/unit_current - 11
+let fit_err16 = i_code16/unit_current - 27
+let fit_err31 = i_code31/unit_current - 42
 let dac_fit_err_lsb = max(abs(fit_err0), max(abs(fit_err16), abs(fit_err31)))
 let dac_inl16_lsb = (i_code16 - i_code0 - 16*lsb_current)/lsb_current
 let base_units_end = i_code0/lsb_current
