@@ -44,11 +44,12 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Run both configurations, so that one failure does not hide the other
+# Run every configuration, so that one failure does not hide another
 signoff: build layout
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
 	$(SIGNOFF) run signoff/half_delay.toml || status=1; \
+	$(SIGNOFF) run signoff/bias_crossings.toml || status=1; \
 	exit $$status
 
 count:

@@ -14,7 +14,7 @@ import numpy as np
 from atrimscfilter import model
 from atrimscfilter.design import (GRID, IMAGE_EDGE, INPUT_RATE, OUTPUT_RATE, PASS_EDGE, PASS_GAIN, RATIO_SIGMA,
                                   REPORT_POINTS, ROOT, band_grid, inverse_z, load_counts, rational_response)
-from atrimscfilter.measure import MeasureError, fit_amplitudes, harmonic_distortion_db, trim_figures
+from atrimscfilter.measure import DAC_MID_UNITS, MeasureError, fit_amplitudes, harmonic_distortion_db, trim_figures
 from atrimscfilter.rayleigh import rayleigh_coverage
 
 COMMAND = "python -m atrimscfilter.records"
@@ -378,7 +378,7 @@ class Records:
             self.figure(record, f"bias error after calibration, {where}", abs(bias_error), "%", BIAS_ERROR_PCT,
                         "at most", note=f"code {result['code']}, signed {bias_error:+.3f}%")
             self.figure(record, f"untrimmed error, {where}", trim["untrimmed_err_pct"], "%",
-                        note="at 46 DAC units, the middle of the span")
+                        note=f"at {DAC_MID_UNITS:g} DAC units, the middle of the span")
             self.figure(record, f"code margin, {where}", float(trim["code_margin_lsb"]), "LSB", CODE_MARGIN_LSB,
                         "at least")
             self.figure(record, f"cycles from reset release to cal_done, {where}", result["cycles"], "cycles",

@@ -19,11 +19,12 @@ rvref vref_src vref 10k
 
 * reference, trim, ramp, comparator and search
 xbias praw vdd 0 bias
-xdac praw imaster code0 code1 code2 code3 code4 half_on vdd 0 trim_dac
+xdac praw dac code0 code1 code2 code3 code4 half_on vdd 0 trim_dac
+vmaster imaster dac 0
 xlines imaster vbr vbn vbp vcn vcp vdd 0 bias_lines
 vcopy vdd copy_src 0
 vramp cbot 0 0
-xramp vbr vref window windowb ramp_reset ramp cbot copy_src vdd 0 cal_ramp
+xramp vbr vref window windowb ramp_reset cal_done ramp cbot copy_src vdd 0 cal_ramp
 xcmp ramp vref strobe cmp_clk decision vdd 0 strongarm
 xsar clk rst_n decision code0 code1 code2 code3 code4 window windowb ramp_reset strobe cmp_clk
 + half_on cal_done vdd 0 cal_sar
@@ -31,7 +32,7 @@ xsar clk rst_n decision code0 code1 code2 code3 code4 window windowb ramp_reset 
 .control
 * link the compiled search into the run folder, where ivlng looks for it
 shell ln -sf "$ROOT/build/cal_sar/cal_sar.vvp" cal_sar.vvp
-save cal_done window ramp vramp#branch vcopy#branch code0 code1 code2 code3 code4 vref
+save cal_done window ramp vramp#branch vcopy#branch vmaster#branch code0 code1 code2 code3 code4 vref
 tran 20n 625u
 
 * final copy current against c_cal*vref/T with c_cal from the first window
@@ -42,7 +43,7 @@ meas tran q_cap integ i(vramp) from=w_on to=w_off
 meas tran v_on find v(ramp) at=w_on
 meas tran v_off find v(ramp) at=w_off
 meas tran v_ref find v(vref) at=600u
-meas tran i_final avg i(vcopy) from=605u to=625u
+meas tran i_final avg i(vmaster) from=605u to=625u
 meas tran b0 find v(code0) at=620u
 meas tran b1 find v(code1) at=620u
 meas tran b2 find v(code2) at=620u
@@ -53,7 +54,7 @@ let code = (b0 gt vd/2) + 2*(b1 gt vd/2) + 4*(b2 gt vd/2) + 8*(b3 gt vd/2) + 16*
 let c_cal = q_cap/(v_off - v_on)
 let target = c_cal*v_ref/15.625u
 let round_err_pct = (i_final/target - 1)*100
-let round_err_steps = round_err_pct/100*(30.5 + code)
+let round_err_steps = round_err_pct/100*(11.5 + code)
 print code round_err_pct round_err_steps
 .endc
 .end

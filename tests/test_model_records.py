@@ -102,9 +102,9 @@ def test_calibration_record_over_temperature(tmp_path):
                              tmp_path / "runs")
     runner.calibration(CASES / "model_cal_table.csv")
     codes = np.loadtxt(tmp_path / "calibration.csv", delimiter=",", skiprows=1, usecols=3)
-    assert list(codes) == [16, 12, 16, 20]
+    assert list(codes) == [11, 12, 16, 20]
     bias = [figure.value for figure in runner.figures if figure.name.startswith("bias error")]
-    assert bias == pytest.approx([0.2155, 0.8333, 0.75, 0.0521], abs=1e-3)
+    assert bias == pytest.approx([0.4464, 1.5938, 1.4062, 0.25], abs=1e-3)
     assert not any(figure.failed for figure in runner.figures)
 
 

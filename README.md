@@ -119,7 +119,9 @@ Two commands do all the set-up on a fresh machine of this kind (the kit, ngspice
 `make test` runs `signoff run signoff/atrimscfilter.toml` (the whole filter, with the extracted
 half-delay cell) and
 `signoff run signoff/half_delay.toml` (the drawn half-delay cell: DRC, LVS, its extraction on its real
-load and the planted layout fault). The project needs the `signoff` command,
+load and the planted layout fault) and `signoff run signoff/bias_crossings.toml` (the trim DAC's span
+at DC over the 24 crossings of process, passives, supply and temperature and the three sign-off
+corners, and the calibration transient at the two crossings nearest the span's ends). The project needs the `signoff` command,
 and only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason; `make pending` prints that list.
 
@@ -145,7 +147,7 @@ Other targets:
 | `layout/` | the drawing script of the half-delay cell, its picture script and the planted layout fault |
 | `benches/` | ngspice decks |
 | `atrimscfilter/` | filter design, measurements and the noise sum (Python, numpy and scipy) |
-| `signoff/` | the sign-off configurations (whole filter, drawn half-delay cell), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (whole filter, drawn half-delay cell, bias span over the crossings), the locked limits and the pending list |
 | `scripts/` | build and bench helpers, the datasheet's plot script and the model's temperature table, and the crossings' configuration and runner, which CI does not run |
 | `doc/` | the datasheet and its plots, design notes, the design review, the model's records and the results at the crossings |
 | `tests/` | pytest cases; `tests/cases/` holds inputs that the project wrote |

@@ -12,6 +12,35 @@ unit, and its bench loads it with 52 Cu (a third more, as before). On that load 
 the slot at 6 Iu and for 33.4 to 33.5% at 7 Iu (settle bench, slow and tt, bias 6% low). H4 and H5
 slew for 28.7 to 29.6% at 4 Iu (hd_settle_small bench), against 38 to 39.5% at 3 Iu.
 
+**Bias, second cut.** The reference keeps its continuous core and the 5-bit binary DAC. A switched
+MIM correction (the other direction studied) was not taken: with the clock held its loop's stable
+state is zero current, it needs about six more wait cycles and a sampled integrator, its DAC steps
+upset the loop's charge balance, and it leaves about 2.3 Iu for a new core. Instead the DAC's output
+mirror is cascoded on both sides, so the copy's drain sits at the diode's own Vgs, and the DAC runs
+on 11 base units of a 26-finger reference mirror: I = Iraw (11 + code + 0.5 half_on)/26. The step
+is 1/(11 + code), 9.1% at code 0 and 2.4% at code 31. Once the mirror no longer gained with
+temperature, the reference's own drift showed (failure 75), and a short rhigh tail in the resistor
+string flattens it. That tail widens the untrimmed spread over the crossings to about 2.5 to 1, so
+K0 went to 11 rather than the 18 that the cascode alone would have allowed. The found code runs
+from 2 to 26 over the 24 crossings and is 13, 11 and 8 at slow, tt and fast (bias_span bench and
+signoff/bias_crossings.toml, schematic).
+
+**Comparator.** An auto-zeroed preamplifier (gain about 10) sits ahead of the StrongARM latch. In the
+first half of the strobe slot it runs with both inputs at vref and stores its output offset on two
+0.3 pF MIMs; when cmp_clk rises the zero switches open, the inputs join C_cal and the matched MIM,
+and a local RC delay fires the latch about 2 us later. Its bias runs only in the strobe slot. Before
+it, the input switches set as much of the spread as the pair (failure 52): near threshold at 0.5 V
+their mismatched resistance turned the latch's kickback into a differential error. The 3-sigma
+threshold over ten seeds is -1.0 to +1.4 mV around vref at the three corners, against -13 to +17 mV
+before (cmp_offset bench, schematic).
+
+**Ramp branch off.** The ramp copy and its cascode replicas switch off when cal_done rises, which
+saves about 94 nW at tt. The copy's cascode gate is pulled to vdd, so no switch sits in the copy's
+current path, and the replica branch is cut at both ends by thick-oxide devices, since thin-oxide
+switches leaked 24 nA at fast (failure 76). The vbn line stays at 4 Iu: at 2 Iu the tails' gate
+current at 125 C would be 0.41% of it, and its mirror spread at slow would grow from about 1.0% to
+1.2% (24 draws), adding about 0.8% to the 3-sigma error at slow for 115 nW.
+
 **Bias budget.** After calibration every OTA's supply current must lie within 6% of its multiple of
 C_cal·vref/T (row bias_trim). The cal bench reads the supply current, which the two folding sources
 set at 2 nt Iu. The tail reaches it only through the fold node, so the tail's 1.5% at slow
@@ -60,6 +89,14 @@ two sizes, with them, and with the ramp copy below as well. The worst seed at tt
 | slow, -40 C | 6.02% | 3.24% | 2.71% | 0.17% | 0.19% | 0.12% |
 | tt, 27 C | 3.55% | 2.21% | 3.40% | 0.33% | 0.37% | 0.18% |
 | fast, 125 C | 3.63% | 2.59% | 2.33% | 1.08% | 1.08% | 0.05% |
+
+With the second cut of the bias the step is larger and the comparator smaller. At the usual codes
+(13, 11 and 8 at slow, tt and fast) half an LSB is 2.0%, 2.2% and 2.6%, and the decision spread
+falls to 0.20%, 0.26% and 0.27% at 3 sigma. The mismatch rows are unchanged. Added linearly, the
+half step, the systematic rows and the 3-sigma mismatch reach 6.8%, 6.3% and 5.9%. The half step
+is a bounded, uniform error, though, and the mismatch is Gaussian: their combination, with the
+decision spread in quadrature, stays under 5.7%, 5.2% and 4.9% with 99.73% coverage (computed from
+the rows above). The ten seeds read 2.08% at worst at fast (cal bench, schematic, this design).
 
 **Ramp copy.** The copy that charges C_cal is cascoded, so that its drain sits near the master's
 drain voltage (0.26 V of Vsd at fast) instead of 0.76 to 1.1 V. The cascode's gate comes from a
@@ -118,7 +155,7 @@ slews and settles again in 7.8 us and is still moving at the end of the slot (fa
 
 **Half-unit cell.** The half-unit cell of the trim DAC is off in every calibration window and on once
 the code is frozen. The search keeps the largest code whose current stays below the target, and the
-final current of 30.5 + code units lies within half a step of it. With the half unit on during the
+final current of 11.5 + code units lies within half a step of it. With the half unit on during the
 windows, as first planned, a target of 32.4 units ends at 31 units, 4.3% low.
 
 **Output multiplexer.** S0 and S1 leave their sampling slot at vcm. The multiplexer joins a summer to
@@ -544,5 +581,36 @@ with an offset of about 10 mV that settles over the first 0.15 ms (failure 63).
     (schematic, scratch copies). The seventh unit on both summers adds about 4 Iu of supply, some
     0.23 uW at tt, which leaves the power row about 6.99 uW against 7 (an estimate, not a run). The
     output would also lose its held half slot, and its THD on the continuous waveform was not run.
-    The design keeps the mid-slot join until the bias rework frees the ramp copy's current after
-    cal_done, and the row stays listed as s_linear_settle.
+    With the ramp branch off after cal_done (about 6.62 uW at tt) the seventh units would still take
+    the power to about 6.85 uW, past the 6.65 uW that keeps 5% margin, so the design keeps the
+    mid-slot join and the row stays listed as s_linear_settle.
+73. **The trim DAC's units leak at ff, wcs and 125 C.** With 32 reference fingers the DAC read about
+    4 units of current that no code switches, so the search found code 31 at ff, wcs, 1.08 V and
+    125 C. It is most likely the unit PMOS drain-to-well junctions. Longer units barely helped (their
+    Vsg rose 34 mV), so the offset is absorbed in the centring (26 fingers). Units with their lower
+    halves in a well of their own, as the ramp copy has, would remove it.
+74. **The first span bench printed code 16 at every corner.** Its search values were lost from one
+    DC run to the next; the bench now sets them before the first run.
+75. **The cascoded DAC mirror showed the reference's own drift.** At a frozen code the current fell 4
+    to 5% from -40 to 125 C at the sign-off corners and 12% at ff with wcs passives, which the
+    mirror's old gain had hidden. 195 um of rhigh (about 7% of the string, -2300 ppm/K) in the rppd
+    string brings the drift bench to +1.8/-2.6% at tt, -0.65/-0.10% at slow and +0.89/-0.96% at fast
+    (schematic). The ss, bcs, 125 C and ff, wcs, 125 C crossings still move about 8% with
+    temperature, which only a change of the reference core would remove.
+76. **The ramp replica leaked at fast once switched off.** A thin-oxide series switch and the 1u/10u
+    replica sink left 29 of 75 nA running at ff and 125 C (16 and 8 nA). Thick-oxide devices cut the
+    branch to 1.9 nA.
+77. **The cal bench read the OTA currents before the lines had settled.** Its 50 us averaging span
+    began 8.7 us after cal_done, and the currents read 0.38% below their settled value (0.6% with the
+    ramp branch switching off). The run now ends at 380 us.
+78. **The comparator's zero phase did not settle.** PMOS switches at vref on the 0.5 pF storage were
+    still moving 7 us into the zero phase, and at 125 nA per side the preamplifier's time constant
+    was about 1.9 us. NMOS zero switches, 250 nA per side with 1.75 MOhm loads and 0.3 pF of storage
+    settle it.
+79. **The sample switch's charge left +0.33 mV of offset.** A full-size dummy moved it to -0.29 mV,
+    since only half of the switch's charge reaches its node; the dummy is half size (+0.15 mV at tt).
+80. **The latch clock was high while cmp_clk was low.** Two inverters made the delayed clock; three
+    give the right sense.
+81. **Idle currents read before the comparator's first decision were 7.6 uA high.** Its SR latch can
+    start metastable, since the operating point gives it no preferred state, so the cal bench reads
+    idle currents only after cal_done.
