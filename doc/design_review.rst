@@ -186,3 +186,124 @@ in the last column means that the covering bench is listed in ``signoff/pending`
        branch, and compares its impulse response with the designed H(z); wiring faults built in
        memory must fail it.
      - ``tests/test_slot_table.py``
+
+A review of the third landing added cases T1 to T5 on the bias, each computed from DC runs across
+the crossings of process, passives, supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The untrimmed ratio at code 16 spreads 2.24 to 1 over the crossings: at ff with wcs passives
+       the target lies above the code-31 current, and at ss with bcs, 1.08 V and 125 C the code
+       sits at 0.
+     - serious
+     - The DAC runs on 11 base units of a 26-finger reference mirror, 3.8 to 1 from code 0 to 31.
+       The found code runs from 2 to 26 over the 24 crossings (design notes, bias second cut).
+     - ``signoff/bias_crossings.toml``: ``bias_span`` at every crossing (row
+       ``dac_span_crossings``) and ``cal`` at the two crossings nearest the ends (rows
+       ``cal_span_crossings`` and ``cal_trim_crossings``)
+   * - T2
+     - The DAC's output mirror gains 1.08 to 1.22, and a frozen code drifts 5 to 20% from 27 to
+       125 C.
+     - serious
+     - Cascodes on the diode and the copy, and a short rhigh tail in the reference's string. The
+       drift bench reads +1.8/-2.6% at tt, -0.65/-0.10% at slow and +0.89/-0.96% at fast.
+     - ``drift`` bench; no row yet (pending ``drift_row``)
+   * - T3
+     - The comparator decides from -13 to +17 mV around vref, and the 3-sigma bias budget reaches
+       6.7% at slow.
+     - serious
+     - An auto-zeroed preamplifier ahead of the latch: -1.0 to +1.4 mV at 3 sigma over ten seeds.
+       The budget stays under 6% with 99.73% coverage (design notes, bias budget).
+     - ``cmp_offset`` bench, row ``cmp_spread`` (fast, ten seeds); ``cal`` bench, row
+       ``bias_trim``
+   * - T4
+     - bias_trim measured OTA classes 6, 4 and 3, while H1 to H3 and R run at 7.
+     - moderate
+     - The cal bench holds one OTA each of 7, 6 and 4. It reads each OTA's supply current, which
+       its folding sources set; the tail is not measured on its own.
+     - ``cal`` bench, row ``bias_trim``
+   * - T5
+     - Power at tt leaves 3.4% under 7 uW.
+     - moderate
+     - The ramp copy and its replicas switch off when cal_done rises, about 94 nW at tt.
+     - ``cal`` bench, row ``ramp_off`` and its planted fault ``ramp_left_on``; ``tone`` bench, row
+       ``power``
+
+A review of the bias second cut, by one reviewer who had only the specification and the plan of the
+change, added cases B6 to B13. The reviewer computed by hand and ran small decks of the kit's
+devices, not the project's circuits, so its figures are estimates beside the benches' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B6
+     - With the half unit on during the window and off afterwards, the search ends a whole step low
+       (-2.2 to -6.4% at code 11), and ten seeds fail bias_trim with probability 0.93.
+     - serious
+     - None needed: the half unit is off in every window and on once the code is frozen (design
+       notes, half-unit cell). The plan given to the review stated it the wrong way round.
+     - ``sar_bench``: every target across the span in quarter units, final current within half a
+       step; ``cal`` bench, row ``bias_trim``
+   * - B7
+     - Half a step plus the 3-sigma mirror mismatch exceeds 6%: 7.6% at code 2 (ss, bcs, 1.32 V,
+       125 C), 8.4% at slow, 7.6 to 9.0% at fast, taking the ramp copy's mismatch at 2.12% sigma at
+       -40 C.
+     - serious
+     - Open. The design notes' budget reaches 6.8%, 6.3% and 5.9% at slow, tt and fast added
+       linearly and 5.7%, 5.2% and 4.9% with 99.73% coverage; ten seeds read 2.08% at fast. Larger
+       mirrors and a finer step at the low end of the span are not built.
+     - ``cal`` bench, row ``bias_trim``; ``cal_trim_crossings`` without mismatch; pending
+       ``bias_budget``
+   * - B8
+     - A frozen code drifts -5.1% at tt, -7.8% at fast and -16.6% at ff, wcs from -40 to 125 C (a
+       loop model of the reference), so -6% of trim plus the drift reaches -11 to -22%.
+     - serious
+     - Partly open. The drift bench on the circuit reads +1.8/-2.6% at tt, -0.65/-0.10% at slow and
+       +0.89/-0.96% at fast; the ss, bcs and ff, wcs crossings move about 8%. No drift row exists
+       and the settling rows still run 6% low.
+     - ``drift`` bench; pending ``drift_row``
+   * - B9
+     - At ff and 125 C an off unit leaks 8 to 63% of a unit through a minimum switch, so the
+       lowest reachable current rises.
+     - serious
+     - The units are switched at their gates through 0.15u/2u devices and parked at vdd, not at
+       their drains. Their code-independent leakage (about 4 units at ff, wcs, 125 C) is absorbed
+       in the centring (design notes, failure 73).
+     - ``bias_span`` at every crossing, row ``dac_span_crossings``
+   * - B10
+     - A start-up that releases near the final current never releases where the core runs at 0.62 of
+       typical, and a thin kick device leaks up to 50% of the core current at ff and 125 C.
+     - serious
+     - The kick device is thick-oxide (design notes, failure 13). Start-up at the crossings is not
+       run.
+     - ``startup`` bench at the three corners; pending ``crossings``
+   * - B11
+     - A thin-oxide C_cal reset would leak 4.6 to 48% of the bias at fast.
+     - serious
+     - None needed: the reset is a minimum sg13_hv_nmos (case R2).
+     - ``cal_leak`` bench, row ``ramp_leak``
+   * - B12
+     - A bias 6% high, which bias_trim allows, takes the power to 7.0 to 7.1 uW.
+     - minor
+     - Open: the power row is judged at the calibrated bias of the tt run.
+     - ``tone`` bench, row ``power``
+   * - B13
+     - A loop model puts ff, wcs, 125 C at code 28.9, and 3-sigma master mismatch at 30.6 of 31.
+     - minor
+     - Open: the span rows run without mismatch. The bias_span bench reads code 26 there, and ten
+       seeds give 1.2 to 1.4% sigma on the master current.
+     - ``dac_span_crossings``; pending ``crossings``

@@ -84,11 +84,15 @@ same 0.4 ms record, a ratio of 29,000 to 45,000.
 - The output summers S0 and S1 are still moving at the end of their slot when they drive the 1 pF
   load: the change over the last microsecond is 0.36 to 1.85% against a budget of 0.1% (settle_s
   bench, schematic, bias 6% low). The interpolation error above already contains this error.
-- A frozen code moves with temperature. Calibrated at -40 C and run at 125 C the bias moves +1.9% at
-  tt and +8.4% at fast; calibrated hot and run cold, -3.3% at tt and -11.3% at fast (drift bench,
-  schematic). Calibrate again if the die temperature moves by more than a few tens of degrees.
-- At the crossing of ff transistors with wcs passives the trim DAC cannot reach the target: the code
-  pins at 31 and the bias stays 4.6% low (crossings, doc/crossings.md).
+- A frozen code moves with temperature. Calibrated at -40 C and run at 125 C the bias moves +1.8% at
+  tt, -0.65% at slow and +0.9% at fast; calibrated hot and run cold, -2.6%, -0.1% and -1.0% (drift
+  bench, schematic, run before the comparator's preamplifier was added). At the ss, bcs, 125 C and
+  ff, wcs, 125 C crossings the reference moves about 8% over the range. Calibrate again if the die
+  temperature moves by more than a few tens of degrees.
+- The trim DAC spans every crossing of process, passives, supply and temperature: the found code
+  stays at least 2 LSB inside 0 to 31 (bias_crossings configuration, schematic). Its step is
+  1/(11 + code), up to 7.7% at the lowest code found, so the bias lies within half of that step of
+  its target before mismatch.
 - The noise figure is an estimate from .noise of each cell in each phase, summed through the noise
   gains of the quantized filter; ngspice has no periodic noise analysis.
 
