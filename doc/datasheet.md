@@ -126,11 +126,10 @@ kept or dropped after its window.
 ![bias over temperature](plots/bias_temperature.png)
 
 The bias error before and after trim over temperature, from the model calibrated at each
-temperature with the reference's current from the reference deck at that temperature (fast). At fast
-and 27 C or colder the model's search pins at code 0 (doc/records/records.md). That is a fault of
-the record, not of the circuit: the table gives the DAC's LSB at each temperature but the record keeps
-the DAC's end-to-end base at its 125 C value (43.5 units), while on transistors the fast corner's
-cal bench finds the code at least 5 LSB inside the span at -40, 27 and 125 C.
+temperature with the reference's current from the reference deck at that temperature (fast). The
+model's search ends 6 to 8 LSB inside the span from -40 to 125 C, with the bias within 1.7% of
+C_cal vref / T (doc/records/records.md). The record keeps the DAC's end-to-end base at its 125 C
+value (13.2 units, the 11 base units and the units' leakage at 125 C) at every temperature.
 
 ![noise shares](plots/noise_shares.png)
 

@@ -7,47 +7,47 @@ Parameter file: `doc/records/params_fast.txt`. Calibration table: `doc/records/c
 
 | record | figure | value | unit | limit | result | note |
 |---|---|---|---|---|---|---|
-| response | passband deviation from the designed response, 0 to 6.4 kHz | 0.166303 | dB | at most 0.25 | pass | worst at 6250 Hz |
+| response | passband deviation from the designed response, 0 to 6.4 kHz | 0.166242 | dB | at most 0.25 | pass | worst at 6250 Hz |
 | response | image rejection of every tone from 0.25 to 6.25 kHz (tone against 32 kHz minus it) | 46.8427 | dB | at least 40 | pass | worst for 4250 Hz |
 | response | image rejection of the 2 kHz tone | 50.2027 | dB | at least 40 | pass |  |
 | response | attenuation from 25.6 to 32 kHz | 46.9691 | dB |  | printed | designed 46.81 dB |
-| response | 2 kHz tone gain | -0.143351 | dB |  | printed | designed 0.0136015 dB |
-| response | largest difference between the model and its static equations | 0.00243781 | dB |  | printed | checks the equations that the mismatch record uses |
-| thd | THD, harmonics 2 to 7, at 0.05 Vpp | -259.015 | dB | at most -50 | pass |  |
-| thd | THD, harmonics 2 to 7, at 0.1 Vpp | -268.845 | dB | at most -50 | pass |  |
-| thd | THD, harmonics 2 to 7, at 0.2 Vpp | -278.952 | dB | at most -50 | pass |  |
-| thd | THD, harmonics 2 to 7, at 0.3 Vpp | -185.909 | dB | at most -50 | pass |  |
-| thd | THD, harmonics 2 to 7, at 0.4 Vpp | -161.654 | dB | at most -50 | pass |  |
-| thd | THD, harmonics 2 to 7, at 0.5 Vpp | -135.197 | dB | at most -50 | pass |  |
-| thd | THD, harmonics 2 to 7, at 0.6 Vpp | -117.723 | dB | at most -50 | pass |  |
-| spectrum | THD, harmonics 2 to 7 | -117.723 | dB | at most -50 | pass |  |
+| response | 2 kHz tone gain | -0.1433 | dB |  | printed | designed 0.0136015 dB |
+| response | largest difference between the model and its static equations | 0.00209906 | dB |  | printed | checks the equations that the mismatch record uses |
+| thd | THD, harmonics 2 to 7, at 0.05 Vpp | -260.525 | dB | at most -50 | pass |  |
+| thd | THD, harmonics 2 to 7, at 0.1 Vpp | -264.512 | dB | at most -50 | pass |  |
+| thd | THD, harmonics 2 to 7, at 0.2 Vpp | -280.177 | dB | at most -50 | pass |  |
+| thd | THD, harmonics 2 to 7, at 0.3 Vpp | -187.371 | dB | at most -50 | pass |  |
+| thd | THD, harmonics 2 to 7, at 0.4 Vpp | -162.994 | dB | at most -50 | pass |  |
+| thd | THD, harmonics 2 to 7, at 0.5 Vpp | -136.069 | dB | at most -50 | pass |  |
+| thd | THD, harmonics 2 to 7, at 0.6 Vpp | -118.538 | dB | at most -50 | pass |  |
+| spectrum | THD, harmonics 2 to 7 | -118.538 | dB | at most -50 | pass |  |
 | spectrum | image rejection at 30 kHz | 50.2027 | dB | at least 40 | pass |  |
-| spectrum | largest spur besides the image | -118.485 | dBc |  | printed | at 6000 Hz |
-| spectrum | 2 kHz tone gain | -0.143365 | dB |  | printed |  |
-| spectrum | model speed | 0.00225722 | CPU s per simulated ms |  | printed | 0.581 s of vvp CPU for 257.5 ms |
-| calibration | bias error after calibration, parameter file, 125 C | 0.200576 | % | at most 6 | pass | code 6, signed +0.201% |
-| calibration | untrimmed error, parameter file, 125 C | -7.88154 | % |  | printed | at 46 DAC units, the middle of the span |
-| calibration | code margin, parameter file, 125 C | 6 | LSB | at least 1 | pass |  |
+| spectrum | largest spur besides the image | -119.302 | dBc |  | printed | at 6000 Hz |
+| spectrum | 2 kHz tone gain | -0.143313 | dB |  | printed |  |
+| spectrum | model speed | 0.0026352 | CPU s per simulated ms |  | printed | 0.679 s of vvp CPU for 257.5 ms |
+| calibration | bias error after calibration, parameter file, 125 C | 1.18877 | % | at most 6 | pass | code 8, signed +1.189% |
+| calibration | untrimmed error, parameter file, 125 C | 25.6835 | % |  | printed | at 27 DAC units, the middle of the span |
+| calibration | code margin, parameter file, 125 C | 8 | LSB | at least 1 | pass |  |
 | calibration | cycles from reset release to cal_done, parameter file, 125 C | 17.36 | cycles | at most 100 | pass |  |
-| calibration | bias error after calibration, table row 1, -40 C | 2.87319 | % | at most 6 | pass | code 0, signed +2.873% |
-| calibration | untrimmed error, table row 1, -40 C | 7.46165 | % |  | printed | at 46 DAC units, the middle of the span |
-| calibration | code margin, table row 1, -40 C | 0 | LSB | at least 1 | miss |  |
+| calibration | bias error after calibration, table row 1, -40 C | 0.114407 | % | at most 6 | pass | code 6, signed +0.114% |
+| calibration | untrimmed error, table row 1, -40 C | 36.9491 | % |  | printed | at 27 DAC units, the middle of the span |
+| calibration | code margin, table row 1, -40 C | 6 | LSB | at least 1 | pass |  |
 | calibration | cycles from reset release to cal_done, table row 1, -40 C | 17.36 | cycles | at most 100 | pass |  |
-| calibration | bias error after calibration, table row 2, 0 C | 0.490003 | % | at most 6 | pass | code 0, signed +0.490% |
-| calibration | untrimmed error, table row 2, 0 C | 4.97217 | % |  | printed | at 46 DAC units, the middle of the span |
-| calibration | code margin, table row 2, 0 C | 0 | LSB | at least 1 | miss |  |
+| calibration | bias error after calibration, table row 2, 0 C | 0.956334 | % | at most 6 | pass | code 6, signed -0.956% |
+| calibration | untrimmed error, table row 2, 0 C | 35.4844 | % |  | printed | at 27 DAC units, the middle of the span |
+| calibration | code margin, table row 2, 0 C | 6 | LSB | at least 1 | pass |  |
 | calibration | cycles from reset release to cal_done, table row 2, 0 C | 17.36 | cycles | at most 100 | pass |  |
-| calibration | bias error after calibration, table row 3, 27 C | 1.03314 | % | at most 6 | pass | code 0, signed -1.033% |
-| calibration | untrimmed error, table row 3, 27 C | 3.38109 | % |  | printed | at 46 DAC units, the middle of the span |
-| calibration | code margin, table row 3, 27 C | 0 | LSB | at least 1 | miss |  |
+| calibration | bias error after calibration, table row 3, 27 C | 1.68341 | % | at most 6 | pass | code 6, signed -1.683% |
+| calibration | untrimmed error, table row 3, 27 C | 34.4899 | % |  | printed | at 27 DAC units, the middle of the span |
+| calibration | code margin, table row 3, 27 C | 6 | LSB | at least 1 | pass |  |
 | calibration | cycles from reset release to cal_done, table row 3, 27 C | 17.36 | cycles | at most 100 | pass |  |
-| calibration | bias error after calibration, table row 4, 85 C | 0.75203 | % | at most 6 | pass | code 3, signed +0.752% |
-| calibration | untrimmed error, table row 4, 85 C | -1.46682 | % |  | printed | at 46 DAC units, the middle of the span |
-| calibration | code margin, table row 4, 85 C | 3 | LSB | at least 1 | pass |  |
+| calibration | bias error after calibration, table row 4, 85 C | 0.690911 | % | at most 6 | pass | code 7, signed +0.691% |
+| calibration | untrimmed error, table row 4, 85 C | 31.0959 | % |  | printed | at 27 DAC units, the middle of the span |
+| calibration | code margin, table row 4, 85 C | 7 | LSB | at least 1 | pass |  |
 | calibration | cycles from reset release to cal_done, table row 4, 85 C | 17.36 | cycles | at most 100 | pass |  |
-| calibration | bias error after calibration, table row 5, 125 C | 0.200579 | % | at most 6 | pass | code 6, signed +0.201% |
-| calibration | untrimmed error, table row 5, 125 C | -7.88154 | % |  | printed | at 46 DAC units, the middle of the span |
-| calibration | code margin, table row 5, 125 C | 6 | LSB | at least 1 | pass |  |
+| calibration | bias error after calibration, table row 5, 125 C | 1.18877 | % | at most 6 | pass | code 8, signed +1.189% |
+| calibration | untrimmed error, table row 5, 125 C | 25.6835 | % |  | printed | at 27 DAC units, the middle of the span |
+| calibration | code margin, table row 5, 125 C | 8 | LSB | at least 1 | pass |  |
 | calibration | cycles from reset release to cal_done, table row 5, 125 C | 17.36 | cycles | at most 100 | pass |  |
 | mismatch | trials beyond the Rayleigh passband bound of 0.0849 dB, ideal cells | 0.275 | % | at most 0.468 | pass | the bound's coverage at each frequency is 0.995 |
 | mismatch | trials beyond the Rayleigh image bound of 44.418 dB, ideal cells | 0.075 | % | at most 0.468 | pass | the bound's coverage at each frequency is 0.995 |
@@ -58,7 +58,7 @@ Parameter file: `doc/records/params_fast.txt`. Calibration table: `doc/records/c
 | mismatch | worst trial's passband deviation, 0 to 6.4 kHz, the cells' static gains | 0.261534 | dB | at most 0.25 | miss |  |
 | mismatch | worst trial's image attenuation, 25.6 to 32 kHz, the cells' static gains | 43.7041 | dB | at least 40 | pass |  |
 
-4 of 50 figures miss their limit or were not run.
+1 of 50 figures miss their limit or were not run.
 
 The limits of the passband deviation, the image rejection, THD, the bias error, the calibration time and the code margin are the specification's. The mismatch fractions are held to the Rayleigh bound's own coverage (0.995 at each frequency for r = 5).
 
