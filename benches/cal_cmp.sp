@@ -2,20 +2,11 @@ comparator threshold with and without its attachment
 .include circuits/strongarm.sp
 .option num_threads=1 method=gear reltol=1e-5 vntol=1e-8
 
-* supply and reference
+* supply and clocks
 vsup vdd 0 {vdd}
 vvref vref_src 0 0.5
-
-* strobe slot and comparator clock as the search drives them
-* The strobe lasts one 15.625 us period, and cmp_clk is strobe and not clk, high in its second half.
-vclk clk_src 0 pulse(0 {vdd} 1u 2n 2n 7.8105u 15.625u)
-vstrobe strobe_src 0 pulse(0 {vdd} 1.002u 2n 2n 15.621u 40u)
-rstrobe strobe_src strobe_in 1k
-rclk clk_src clk 1k
-* Drive the 22 comparators with cells of twice the search's drive, since they share one strobe.
-xbs strobe strobe_in vdd 0 sg13g2_buf_2
-xis stroben strobe vdd 0 sg13g2_inv_1
-xcc cmp_clk stroben clk vdd 0 sg13g2_nor2_2
+vstrobe strobe 0 pulse(0 {vdd} 1u 5n 5n 10u 40u)
+vclk cmp_clk 0 pulse(0 {vdd} 5u 5n 5n 5u 40u)
 
 * attached: c_cal set to vref plus an offset, then left floating
 * A thick-oxide switch sets each c_cal, because a resistor would let the ramp-node leakage move it at fast.
@@ -134,31 +125,31 @@ xcd10 rd10 0 cap_cmim w=31.6u l=31.6u
 xd10 rd10 vrd10 strobe cmp_clk dd10 vdd 0 strongarm
 
 .control
-tran 2n 16.5u
+tran 5n 9u
 
 * read each decision
-meas tran a0 find v(da0) at=16.3u
-meas tran d0 find v(dd0) at=16.3u
-meas tran a1 find v(da1) at=16.3u
-meas tran d1 find v(dd1) at=16.3u
-meas tran a2 find v(da2) at=16.3u
-meas tran d2 find v(dd2) at=16.3u
-meas tran a3 find v(da3) at=16.3u
-meas tran d3 find v(dd3) at=16.3u
-meas tran a4 find v(da4) at=16.3u
-meas tran d4 find v(dd4) at=16.3u
-meas tran a5 find v(da5) at=16.3u
-meas tran d5 find v(dd5) at=16.3u
-meas tran a6 find v(da6) at=16.3u
-meas tran d6 find v(dd6) at=16.3u
-meas tran a7 find v(da7) at=16.3u
-meas tran d7 find v(dd7) at=16.3u
-meas tran a8 find v(da8) at=16.3u
-meas tran d8 find v(dd8) at=16.3u
-meas tran a9 find v(da9) at=16.3u
-meas tran d9 find v(dd9) at=16.3u
-meas tran a10 find v(da10) at=16.3u
-meas tran d10 find v(dd10) at=16.3u
+meas tran a0 find v(da0) at=8u
+meas tran d0 find v(dd0) at=8u
+meas tran a1 find v(da1) at=8u
+meas tran d1 find v(dd1) at=8u
+meas tran a2 find v(da2) at=8u
+meas tran d2 find v(dd2) at=8u
+meas tran a3 find v(da3) at=8u
+meas tran d3 find v(dd3) at=8u
+meas tran a4 find v(da4) at=8u
+meas tran d4 find v(dd4) at=8u
+meas tran a5 find v(da5) at=8u
+meas tran d5 find v(dd5) at=8u
+meas tran a6 find v(da6) at=8u
+meas tran d6 find v(dd6) at=8u
+meas tran a7 find v(da7) at=8u
+meas tran d7 find v(dd7) at=8u
+meas tran a8 find v(da8) at=8u
+meas tran d8 find v(dd8) at=8u
+meas tran a9 find v(da9) at=8u
+meas tran d9 find v(dd9) at=8u
+meas tran a10 find v(da10) at=8u
+meas tran d10 find v(dd10) at=8u
 let vd = v(vdd)[0]
 let high_attached = (a0 gt vd/2) + (a1 gt vd/2) + (a2 gt vd/2) + (a3 gt vd/2) + (a4 gt vd/2) + (a5 gt vd/2) + (a6 gt vd/2) + (a7 gt vd/2) + (a8 gt vd/2) + (a9 gt vd/2) + (a10 gt vd/2)
 let high_direct = (d0 gt vd/2) + (d1 gt vd/2) + (d2 gt vd/2) + (d3 gt vd/2) + (d4 gt vd/2) + (d5 gt vd/2) + (d6 gt vd/2) + (d7 gt vd/2) + (d8 gt vd/2) + (d9 gt vd/2) + (d10 gt vd/2)
