@@ -9,7 +9,9 @@ calibration of the bias against c_cal
 * Restore trtol, which d_cosim lowers to 1, and use the whole-circuit benches' abstol and chgtol.
 * Without them a seed could stop with a time step too small while the comparator resolved a ramp
 * a few mV from vref.
-.option num_threads=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7
+* A 1 TOhm shunt at every node lets seed 4 at slow past the supply ramp, where it stopped with a
+* time step too small at 3 us; it adds 0.5 pA at most to the ramp node.
+.option num_threads=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7 rshunt=1e12
 .param period=15.625u
 
 * supply and stimulus

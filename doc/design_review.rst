@@ -220,10 +220,11 @@ the crossings of process, passives, supply and temperature.
      - The comparator decides from -13 to +17 mV around vref, and the 3-sigma bias budget reaches
        6.7% at slow.
      - serious
-     - An auto-zeroed preamplifier ahead of the latch: -1.0 to +1.4 mV at 3 sigma over ten seeds.
-       The budget stays under 6% with 99.73% coverage (design notes, bias budget).
-     - ``cmp_offset`` bench, row ``cmp_spread`` (fast, ten seeds); ``cal`` bench, row
-       ``bias_trim``
+     - Open. An auto-zeroed preamplifier read -1.0 to +1.4 mV at 3 sigma over ten seeds on its own
+       bench, but the whole circuit stopped with a time step too small as its delayed latch fired,
+       so it is not in the design (design notes, failure 82). With the plain latch the budget
+       reaches 6.3% at slow with 99.73% coverage.
+     - ``cal`` bench, row ``bias_trim``; pending ``comparator`` and ``bias_budget``
    * - T4
      - bias_trim measured OTA classes 6, 4 and 3, while H1 to H3 and R run at 7.
      - moderate
@@ -263,9 +264,9 @@ devices, not the project's circuits, so its figures are estimates beside the ben
        125 C), 8.4% at slow, 7.6 to 9.0% at fast, taking the ramp copy's mismatch at 2.12% sigma at
        -40 C.
      - serious
-     - Open. The design notes' budget reaches 6.8%, 6.3% and 5.9% at slow, tt and fast added
-       linearly and 5.7%, 5.2% and 4.9% with 99.73% coverage; ten seeds read 2.08% at fast. Larger
-       mirrors and a finer step at the low end of the span are not built.
+     - Open. The design notes' budget reaches 7.4%, 6.5% and 6.2% at slow, tt and fast added
+       linearly and 6.3%, 5.4% and 5.2% with 99.73% coverage. Larger mirrors, a finer step at the
+       low end of the span and a smaller comparator spread are not built.
      - ``cal`` bench, row ``bias_trim``; ``cal_trim_crossings`` without mismatch; pending
        ``bias_budget``
    * - B8

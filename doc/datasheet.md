@@ -86,7 +86,7 @@ same 0.4 ms record, a ratio of 29,000 to 45,000.
   bench, schematic, bias 6% low). The interpolation error above already contains this error.
 - A frozen code moves with temperature. Calibrated at -40 C and run at 125 C the bias moves +1.8% at
   tt, -0.65% at slow and +0.9% at fast; calibrated hot and run cold, -2.6%, -0.1% and -1.0% (drift
-  bench, schematic, run before the comparator's preamplifier was added). At the ss, bcs, 125 C and
+  bench, schematic). At the ss, bcs, 125 C and
   ff, wcs, 125 C crossings the reference moves about 8% over the range. Calibrate again if the die
   temperature moves by more than a few tens of degrees.
 - The trim DAC spans every crossing of process, passives, supply and temperature: the found code

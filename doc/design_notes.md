@@ -25,15 +25,6 @@ K0 went to 11 rather than the 18 that the cascode alone would have allowed. The 
 from 2 to 26 over the 24 crossings and is 13, 11 and 8 at slow, tt and fast (bias_span bench and
 signoff/bias_crossings.toml, schematic).
 
-**Comparator.** An auto-zeroed preamplifier (gain about 10) sits ahead of the StrongARM latch. In the
-first half of the strobe slot it runs with both inputs at vref and stores its output offset on two
-0.3 pF MIMs; when cmp_clk rises the zero switches open, the inputs join C_cal and the matched MIM,
-and a local RC delay fires the latch about 2 us later. Its bias runs only in the strobe slot. Before
-it, the input switches set as much of the spread as the pair (failure 52): near threshold at 0.5 V
-their mismatched resistance turned the latch's kickback into a differential error. The 3-sigma
-threshold over ten seeds is -1.0 to +1.4 mV around vref at the three corners, against -13 to +17 mV
-before (cmp_offset bench, schematic).
-
 **Ramp branch off.** The ramp copy and its cascode replicas switch off when cal_done rises, which
 saves about 94 nW at tt. The copy's cascode gate is pulled to vdd, so no switch sits in the copy's
 current path, and the replica branch is cut at both ends by thick-oxide devices, since thin-oxide
@@ -90,13 +81,15 @@ two sizes, with them, and with the ramp copy below as well. The worst seed at tt
 | tt, 27 C | 3.55% | 2.21% | 3.40% | 0.33% | 0.37% | 0.18% |
 | fast, 125 C | 3.63% | 2.59% | 2.33% | 1.08% | 1.08% | 0.05% |
 
-With the second cut of the bias the step is larger and the comparator smaller. At the usual codes
-(13, 11 and 8 at slow, tt and fast) half an LSB is 2.0%, 2.2% and 2.6%, and the decision spread
-falls to 0.20%, 0.26% and 0.27% at 3 sigma. The mismatch rows are unchanged. Added linearly, the
-half step, the systematic rows and the 3-sigma mismatch reach 6.8%, 6.3% and 5.9%. The half step
-is a bounded, uniform error, though, and the mismatch is Gaussian: their combination, with the
-decision spread in quadrature, stays under 5.7%, 5.2% and 4.9% with 99.73% coverage (computed from
-the rows above). The ten seeds read 2.08% at worst at fast (cal bench, schematic, this design).
+With the second cut of the bias the step is larger. At the usual codes (13, 11 and 8 at slow, tt
+and fast) half an LSB is 2.0%, 2.2% and 2.6%, and the comparator is unchanged, with a 3-sigma
+decision spread of 2.6%, 1.2% and 1.5% of vref (24 mismatch draws of the comparator alone). Added
+linearly, with the decision spread in quadrature with the mismatch, the budget reaches 7.4%, 6.5%
+and 6.2%. The half step is a bounded, uniform error, though, and the mismatch is Gaussian: their
+combination stays under 6.3%, 5.4% and 5.2% with 99.73% coverage (computed from the rows above), so
+slow misses the 6% budget and the comparator's spread is the next lever (failure 82). The ten
+seeds read 2.08% at worst at fast (cal bench, schematic, with the auto-zeroed comparator of failure
+82, whose spread is far smaller).
 
 **Ramp copy.** The copy that charges C_cal is cascoded, so that its drain sits near the master's
 drain voltage (0.26 V of Vsd at fast) instead of 0.76 to 1.1 V. The cascode's gate comes from a
@@ -614,3 +607,15 @@ with an offset of about 10 mV that settles over the first 0.15 ms (failure 63).
 81. **Idle currents read before the comparator's first decision were 7.6 uA high.** Its SR latch can
     start metastable, since the operating point gives it no preferred state, so the cal bench reads
     idle currents only after cal_done.
+82. **An auto-zeroed comparator stopped the whole-circuit runs.** A preamplifier (gain about 10,
+    4u/1u pair, 1.75 MOhm rhigh loads, its bias on only in the strobe slot) ahead of the StrongARM
+    latch stored its offset on two 0.3 pF MIMs in the first half of the strobe slot, and a local RC
+    delay fired the latch about 2 us after cmp_clk. On its own bench the 3-sigma threshold over ten
+    seeds was -1.0 to +1.4 mV around vref at the three corners, against -13 to +17 mV, and the input
+    switches were found to set as much of the old spread as the pair (their resistance near
+    threshold at 0.5 V turns the latch's kickback into a differential error). In the clean-clone CI
+    run of f89545b, though, the tone bench at tt and slow, the multitone at slow and the cal bench at
+    slow (seed 4) stopped with a time step too small about 2 us after a strobe, as the delayed latch
+    fired ("trouble with node vref" at 0.1348 ms in the tone bench). The comparator is back to the
+    plain latch and the spread stays open; a latch clock with a sharp edge from the cell's own
+    logic, not an RC ramp, is the next step.
