@@ -25,39 +25,41 @@ every corner and temperature.
 ## Results
 
 The table is a copy of the sign-off's own `spec/table.md` from the clean-clone CI run of commit
-18ea1f3 named under CI below, 2026-12-24, sign-off 1.6c, corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
+224c6bf named under CI below, 2026-12-24, sign-off 1.6c, corners tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -40 C) and fast (ff, 1.32 V, 125 C). Every bench that instances the H1 to H3 half-delay cell
 simulates its extracted layout and every other block its schematic; the sign-off's status column
-says "on the schematic" for these mixed netlists too. Its last row comes from the drawn cell's own
-configuration. Rows that are not met are listed with their reasons in `signoff/pending`.
+says "on the schematic" for these mixed netlists too. Its last rows come from the drawn cell's own
+configuration and from the bias span over the crossings. Rows that are not met are listed with
+their reasons in `signoff/pending`.
 
-In that run the whole circuit starts, calibrates in 17.4 clock cycles and interpolates at every corner: -43.7 dB
-of interpolation error at tt (-38.5 dB at fast, -47.1 dB at slow), at most 0.104 dB of passband
-deviation, at least 50.5 dB of image rejection and -69.2 dB of THD or better (-75.7 dB at tt), at
-6.76 uW at tt. The output noise estimate is 324.4 uVrms at 27 C and 384.2 uVrms at 125 C. Every
-row with a bench is met at every corner and over the ten mismatch seeds; the one row still open
-is the model's agreement, whose model is not built yet. The results at the crossings of the ranges,
-outside CI, are in `doc/crossings.md`.
+In that run the whole circuit starts, calibrates in 17.4 clock cycles and interpolates at every
+corner: -43.8 dB of interpolation error at tt, at most 0.100 dB of passband deviation, at least
+50.5 dB of image rejection and -68.4 dB of THD or better (-73.1 dB at tt), at 6.70 uW at tt. The
+output noise estimate is 320.4 uVrms at 27 C and 380.5 uVrms at 125 C. The model agrees with the
+transistor filter core on the 2 kHz gain within 0.017 to 0.065 dB. The one row still missed is the
+output summers' own settling (s_linear_settle). The trim DAC spans all 24 crossings of process,
+passives, supply and temperature with at least 2 LSB to spare. The other results at the crossings,
+outside CI and from before the bias rework, are in `doc/crossings.md`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| passband deviation from the designed response, 0 to 6.4 kHz, after calibration: worst of a 1, 3 and 6 kHz multitone on the whole circuit | at most 0.25 | 0.10394 | dB | fast | 0.024871 | 0.10394 | met on the schematic |
-| rejection of the 30 kHz image of a 2 kHz tone at the 64 kS/s output, whole circuit | at least 40 | 50.501 | dB | slow | 50.501 | 52.379 | met on the schematic |
-| THD for a 2 kHz, 0.6 Vpp differential input, whole circuit with the extracted half-delay cell | at most -50 | -69.233 | dB | slow | -75.734 | -69.233 | met on the schematic |
-| stretch: THD of -60 dB at typical | at most -60 | -75.734 | dB | tt | -75.734 | -75.734 | met on the schematic (stretch) |
-| after calibration, worst OTA bias error against its designed multiple of C*Vref/T at the same corner, over mismatch seeds | at most 6 | 3.4038 | % | tt sample 9 | 0.42113 | 3.4038 | met on the schematic |
-| the 5-bit trim DAC spans the untrimmed spread: the found code stays at least 1 LSB inside the range at every corner and temperature | at least 1 | 5 | LSB | fast temp=125 | 5 | 15 | met on the schematic |
+| passband deviation from the designed response, 0 to 6.4 kHz, after calibration: worst of a 1, 3 and 6 kHz multitone on the whole circuit | at most 0.25 | 0.099931 | dB | fast | 0.024483 | 0.099931 | met on the schematic |
+| rejection of the 30 kHz image of a 2 kHz tone at the 64 kS/s output, whole circuit | at least 40 | 50.503 | dB | slow | 50.503 | 52.275 | met on the schematic |
+| THD for a 2 kHz, 0.6 Vpp differential input, whole circuit with the extracted half-delay cell | at most -50 | -68.397 | dB | slow | -73.133 | -68.397 | met on the schematic |
+| stretch: THD of -60 dB at typical | at most -60 | -73.133 | dB | tt | -73.133 | -73.133 | met on the schematic (stretch) |
+| after calibration, worst OTA bias error against its designed multiple of C*Vref/T at the same corner, over mismatch seeds | at most 6 | 2.8221 | % | tt sample 8 | 0.44579 | 2.8221 | met on the schematic |
+| the 5-bit trim DAC spans the untrimmed spread: the found code stays at least 1 LSB inside the range at every corner and temperature | at least 1 | 8 | LSB | fast temp=-40 | 8 | 13 | met on the schematic |
 | 64 kHz clock cycles from reset release to calibration done | at most 100 | 17.36 | cycles | slow | 17.36 | 17.36 | met on the schematic |
-| output noise integrated to 32 kHz: an estimate from .noise, not a periodic noise analysis | at most 400 | 384.15 | uVrms | tt temp=125 | 324.43 | 384.15 | met on the schematic |
-| supply power after calibration, filter running | at most 7 | 6.7633 | uW | tt | 6.7633 | 6.7633 | met on the schematic |
-| the real-number model's passband gain at 2 kHz against the transistors at the same corner | at most 0.1 |  | dB |  |  |  | not measured |
+| output noise integrated to 32 kHz: an estimate from .noise, not a periodic noise analysis | at most 400 | 380.52 | uVrms | tt temp=125 | 320.4 | 380.52 | met on the schematic |
+| supply power after calibration, filter running | at most 7 | 6.702 | uW | tt | 6.702 | 6.702 | met on the schematic |
+| the real-number model's passband gain at 2 kHz against the transistors at the same corner | at most 0.1 | 0.065175 | dB | fast | 0.016978 | 0.065175 | met on the schematic |
 | 5-sigma Rayleigh bound of the passband deviation, 0 to 6.4 kHz, for a 0.1% capacitor-ratio error | at most 0.25 | 0.0849 | dB | tt | 0.0849 | 0.0849 | met |
 | 5-sigma Rayleigh bound of the image rejection, 25.6 to 32 kHz, for a 0.1% capacitor-ratio error | at least 40 | 44.418 | dB | tt | 44.418 | 44.418 | met |
-| 64 kS/s output samples against the designed filter's output for the same input, error over signal | at most -30 | -43.685 | dB | tt | -43.685 | -43.685 | met on the schematic |
-| 64 kS/s output samples against the designed filter's output for the same input, error over signal, every corner | at most -30 | -38.487 | dB | fast | -47.099 | -38.487 | met on the schematic |
+| 64 kS/s output samples against the designed filter's output for the same input, error over signal | at most -30 | -43.749 | dB | tt | -43.749 | -43.749 | met on the schematic |
+| 64 kS/s output samples against the designed filter's output for the same input, error over signal, every corner | at most -30 | -38.654 | dB | fast | -47.179 | -38.654 | met on the schematic |
 | worst differential loop phase margin of every OTA in its reset and hold loops, with its real load | at least 45 | 88.511 | deg | fast | 88.511 | 91.612 | met on the schematic |
 | worst common-mode loop phase margin of every OTA with its switched-capacitor feedback | at least 45 | 98.044 | deg | tt | 98.044 | 101.85 | met on the schematic |
-| time for the self-biased current reference to come within 2% of its final value after the supply ramps | at most 100 | 18.454 | us | fast | 10.148 | 18.454 | met on the schematic |
+| time for the self-biased current reference to come within 2% of its final value after the supply ramps | at most 100 | 41.572 | us | fast | 26.523 | 41.572 | met on the schematic |
 | failed checks of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown output bits after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at slow and fast with a 5% derate, routed | at least 0 | 12499 | ns | tt | 12499 | 12499 | met |
@@ -72,12 +74,20 @@ outside CI, are in `doc/crossings.md`.
 | half-delay cell (H1 to H3 class): shift of the output common mode after ten hold slots at the largest state swing (0.21 V per side) from its value with the input at vcm | at most 5 | 2.5562 | mV | slow | 0.77763 | 2.5562 | met on the schematic |
 | half-delay cell (H4, H5 class) on its real load, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.00019048 | % | fast | 0 | 0.00019048 | met on the schematic |
 | half-delay cell (H4, H5 class): slewing over within this share of the slot, bias 6% low | at most 35 | 29.683 | % | slow | 29.108 | 29.683 | met on the schematic |
-| leakage of the ramp node on C_cal | at most 40 | 6.333 | pA | fast | 0.075616 | 6.333 | met on the schematic |
+| leakage of the ramp node on C_cal | at most 40 | 6.333 | pA | fast | 0.075627 | 6.333 | met on the schematic |
 | comparator threshold shift from joining it to C_cal, in percent of vref | at most 0.5 | 0.3 | % | tt | 0.2 | 0.3 | met on the schematic |
-| charge reaching C_cal against the copy current integrated over each window | at most 0.3 | 0.17627 | % | tt | 0.054306 | 0.17627 | met on the schematic |
-| supply current of the whole circuit under reset, every OTA and bias line, within 2% of its final value after a 5 us and a 1 ms supply ramp | at most 200 | 42.001 | us | fast | 28.047 | 42.001 | met on the schematic |
-| supply current of the whole circuit under reset after both supply ramps, so that no bias line is left off | at least 2 | 2.9485 | uA | slow | 2.9485 | 5.4918 | met on the schematic |
+| charge reaching C_cal against the copy current integrated over each window | at most 0.3 | 0.16052 | % | tt | 0.11522 | 0.16052 | met on the schematic |
+| supply current of the ramp copy and its cascode replicas after cal_done | at most 5 | 1.9596 | nA | fast | 0.041089 | 1.9596 | met on the schematic |
+| supply current of the whole circuit under reset, every OTA and bias line, within 2% of its final value after a 5 us and a 1 ms supply ramp | at most 200 | 54.304 | us | fast | 39.725 | 54.304 | met on the schematic |
+| supply current of the whole circuit under reset after both supply ramps, so that no bias line is left off | at least 2 | 2.38 | uA | slow | 2.38 | 4.3111 | met on the schematic |
+| output summers S0 and S1 on their real load (multiplexer, 1 pF holding the other summer's sample), bias 6% low: change over the last microsecond of the transfer slot | at most 0.1 | 1.8507 | % | fast | 0.35786 | 1.8507 | missed on the schematic |
+| output summers S0 and S1: slewing over within this share of the slot, bias 6% low | at most 35 | 23.642 | % | tt | 23.054 | 23.642 | met on the schematic |
+| gm of the S-class OTA in its summer against a bare OTA of its designed 6 Iu tail, a parameter of the model | at least -10, at most 10 | 1.4852 | % | slow | -0.10238 | 1.4852 | met on the schematic |
+| slew rate of the S-class OTA in its summer against design (R's, scaled by the tails and slewing loads), a parameter of the model | at least -10, at most 10 | -3.4372 | % | slow | -3.4372 | -0.66824 | met on the schematic |
 | extracted half-delay cell on 52 Cu per side, bias 6% low: change over the last microsecond of the hold slot | at most 0.01 | 0.0085952 | % | fast | 0.00040476 | 0.0085952 | met |
+| the found code of the trim search at DC stays at least 1 LSB inside 0 to 31 at every crossing | at least 1 | 2 | LSB | ss_bcs_1p32v_125c | 2 | 13 | met on the schematic |
+| the code that the calibration finds on transistors stays at least 1 LSB inside 0 to 31 | at least 1 | 2 | LSB | ss_bcs_1p32v_125c | 2 | 5 | met on the schematic |
+| after calibration, worst OTA bias error against its designed multiple of C*Vref/T | at most 6 | 0.46771 | % | ss_bcs_1p32v_125c | 0.28787 | 0.46771 | met on the schematic |
 
 ## Datasheet and model
 
@@ -85,8 +95,8 @@ The datasheet, written as a user guide with its curves, is [doc/datasheet.md](do
 real-number SystemVerilog model in `model/` (one module a cell, with the search of `rtl/` unchanged)
 takes its parameters from block decks in `benches/model/` that the `model` bench runs at the same
 corner, and agrees with the transistor filter core on the 2 kHz gain within 0.017 to 0.065 dB. It runs
-in Icarus 29,000 to 45,000 times faster than the transistors on the same 0.4 ms record (model bench,
-`signoff sim` at each corner on this release). `make records` runs its long records: the response
+in Icarus 36,000 to 56,000 times faster than the transistors on the same 0.4 ms record (model bench
+in the CI run of 224c6bf: 0.013 to 0.018 s of CPU against 670 to 707 s). `make records` runs its long records: the response
 from 0 to 32 kHz, THD against amplitude, a 16,384-sample spectrum, the calibration over temperature
 and a capacitor-mismatch Monte Carlo against the Rayleigh bound; the committed results, failures too,
 are in `doc/records/records.md`. `scripts/datasheet_plots.py` makes the datasheet's plots from them
@@ -159,32 +169,37 @@ prints a core-minute ledger of the sign-off's simulations (`scripts/ledger.py`: 
 ngspice run, which uses one thread, and twice the flow's wall time, since it runs on two),
 `signoff/pending` and its own wall time.
 
-The results table above comes from the clean-clone run of commit 18ea1f3 on 2026-12-24: SIGNOFF
-OPEN for the whole filter (only the model's agreement failed, which is listed) and SIGNOFF PASS for
-the drawn cell, exit 0, in 1,803 s on 8 cores. Its ledger:
+The results table above comes from the clean-clone run of commit 224c6bf on 2026-12-24: SIGNOFF
+OPEN for the whole filter (only s_linear_settle failed, which is listed), SIGNOFF PASS for the drawn
+cell and for the bias span over the crossings, exit 0, in 3,134 s on 8 cores. Its ledger:
 
 | bench | runs | core-minutes | longest run, minutes |
 |---|---|---|---|
-| tone | 3 | 82.2 | 28.3 |
-| multitone | 3 | 80.9 | 27.2 |
-| cal | 42 | 29.4 | 0.9 |
-| startup | 3 | 8.4 | 3.8 |
-| settle | 3 | 3.6 | 1.2 |
-| noise | 2 | 2.1 | 1.2 |
-| clockgen | 3 | 1.5 | 0.5 |
-| hd_settle_small | 3 | 1.5 | 0.6 |
-| cal_cmp | 3 | 0.9 | 0.4 |
-| stability | 3 | 0.7 | 0.3 |
+| tone | 3 | 92.2 | 31.1 |
+| multitone | 3 | 90.9 | 30.4 |
+| model | 21 | 41.9 | 11.9 |
+| cal | 42 | 37.4 | 1.1 |
+| startup | 3 | 9.3 | 4.2 |
+| faults/s_tail_short | 18 | 6.9 | 0.9 |
+| model_blocks | 18 | 6.4 | 0.8 |
+| settle | 3 | 3.8 | 1.3 |
+| settle_s | 3 | 3.4 | 1.3 |
+| noise | 2 | 2.5 | 1.5 |
+| faults/ramp_left_on | 3 | 2.3 | 0.8 |
+| clockgen | 3 | 1.7 | 0.6 |
+| hd_settle_small | 3 | 1.4 | 0.5 |
+| stability | 3 | 0.9 | 0.4 |
+| cal_cmp | 3 | 0.9 | 0.3 |
 | cal_leak | 3 | 0.0 | 0.0 |
-| sar_flow | 1 | 3.0 | 1.5 |
-| hd_drawn (signoff/half_delay.toml) | 3 | 2.4 | 0.8 |
+| sar_flow | 1 | 3.3 | 1.6 |
+| hd_drawn (signoff/half_delay.toml) | 3 | 3.2 | 1.2 |
+| bias_span (signoff/bias_crossings.toml) | 27 | 4.0 | 0.2 |
+| cal (signoff/bias_crossings.toml) | 2 | 1.8 | 1.0 |
 
 The budget is 200 core-minutes with no run over 25 minutes, so that CI fits its 120-minute limit on
-a 2-core machine as well. The final run read 214.4 core-minutes for the whole filter and 2.4 for the
-drawn cell, with a longest run of 28.3 minutes, and the item is listed as ci_budget. Two earlier
-clean-clone runs of the same decks read 198.0 core-minutes with a longest run of 25.4 minutes
-(104af1d, on 8 cores) and 201.6 with 25.7 (d8bad34, the sign-off on six cores, which was reverted).
-The whole-circuit runs are most of the ledger, and their CPU time depends on what shares the
+a 2-core machine as well. This run read 305.3 core-minutes for the whole filter, 3.2 for the drawn
+cell and 5.9 for the bias span, 314.4 in all, with a longest run of 31.1 minutes, and the item is
+listed as ci_budget. The whole-circuit runs are most of the ledger, and their CPU time depends on what shares the
 machine: a tone run at fast with the extracted cell took 21.1 minutes beside two other runs. They
 integrate with trapezoidal steps at reltol 1e-4; a reltol of 1e-3 spoiled the THD, and a larger
 maximum step saved nothing, since the clock edges set the step (design notes, failure 61).

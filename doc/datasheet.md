@@ -51,33 +51,32 @@ Each figure is the worst over the corners where the specification asks for one. 
 source column says whether the figure comes from the schematic with the extracted half-delay cell
 (every bench that instances H1 to H3 uses its extraction, every other block its schematic), from
 the model, or from the drawn cell alone. The whole-circuit and block figures come from the
-clean-clone CI run of 18ea1f3 (sign-off 1.6c), whose circuits are the ones described here; the model
-bench's figures come from `make sim BENCH=model` at each corner on this release.
+clean-clone CI run of 224c6bf (sign-off 1.6c), whose circuits are the ones described here, and so do
+the model bench's figures.
 
 | figure | limit | worst | where | best | source |
 |---|---|---|---|---|---|
-| passband deviation, 1, 3 and 6 kHz, dB | at most 0.25 | 0.104 | fast | 0.025 | schematic, multitone |
-| image rejection, 2 kHz tone, dB | at least 40 | 50.5 | slow | 52.4 | schematic, tone |
-| THD, 2 kHz at 0.6 Vpp, dB | at most -50 | -69.2 | slow | -75.7 | schematic, tone |
-| interpolation error against the designed output, dB | at most -30 | -38.5 | fast | -47.1 | schematic, multitone |
-| supply power after calibration, uW | at most 7 | 6.76 | tt | | schematic, tone |
-| output noise to 32 kHz, uVrms (.noise estimate) | at most 400 | 384.2 | tt, 125 C | 324.4 (27 C) | schematic, noise |
-| OTA bias after trim, worst of 10 seeds, % | at most 6 | 3.40 | tt seed 9 | 0.42 | schematic, cal |
+| passband deviation, 1, 3 and 6 kHz, dB | at most 0.25 | 0.100 | fast | 0.024 | schematic, multitone |
+| image rejection, 2 kHz tone, dB | at least 40 | 50.5 | slow | 52.3 | schematic, tone |
+| THD, 2 kHz at 0.6 Vpp, dB | at most -50 | -68.4 | slow | -73.1 | schematic, tone |
+| interpolation error against the designed output, dB | at most -30 | -38.7 | fast | -47.2 | schematic, multitone |
+| supply power after calibration, uW | at most 7 | 6.70 | tt | | schematic, tone |
+| output noise to 32 kHz, uVrms (.noise estimate) | at most 400 | 380.5 | tt, 125 C | 320.4 (27 C) | schematic, noise |
+| OTA bias after trim, worst of 10 seeds, % | at most 6 | 2.82 | tt seed 8 | 0.45 | schematic, cal |
 | calibration time, clock cycles | at most 100 | 17.4 | every corner | 17.4 | schematic, cal |
-| trim code margin, LSB | at least 1 | 5 | fast, 125 C | 15 | schematic, cal |
+| trim code margin, LSB | at least 1 | 8 | fast, -40 C | 13 | schematic, cal |
 | differential loop phase margin, deg | at least 45 | 88.5 | fast | 91.6 | schematic, stability |
 | common-mode loop phase margin, deg | at least 45 | 98.0 | tt | 101.9 | schematic, stability |
-| reference start-up to 2%, us | at most 100 | 18.5 | fast | 10.1 | schematic, startup |
+| reference start-up to 2%, us | at most 100 | 41.6 | fast | 26.5 | schematic, startup |
 | model's 2 kHz gain against the transistor filter core, dB | at most 0.1 | 0.065 | fast | 0.017 (slow) | model and schematic, model |
 | Rayleigh bound, passband, dB (coverage 0.995) | at most 0.25 | 0.0849 | | | design |
 | Rayleigh bound, image, dB | at least 40 | 44.4 | | | design |
 | H1 to H3 cell alone, last-microsecond change of the hold slot, % | at most 0.01 | 0.0086 | fast | 0.0004 | extracted layout, hd_drawn |
 
-The model bench's runs (`signoff sim` at each corner on this release, schematic with the extracted
-H1 to H3 cell) read 0.021 dB of gain agreement at tt, 0.017 dB at slow and 0.065 dB at fast. The
-model's own calibration ends at codes 17, 22 and 6 with the bias within 0.2% of C_cal vref / T, and
-the model takes 0.014 to 0.022 s of CPU where the transistor filter core takes 638 to 671 s for the
-same 0.4 ms record, a ratio of 29,000 to 45,000.
+The model bench's runs in that CI run read 0.021 dB of gain agreement at tt, 0.017 dB at slow and
+0.065 dB at fast. The model's own calibration ends at codes 11, 13 and 8, and the model takes 0.013
+to 0.018 s of CPU where the transistor filter core takes 670 to 707 s for the same 0.4 ms record, a
+ratio of 36,000 to 56,000.
 
 ### Limits you should know
 
