@@ -108,7 +108,7 @@ not install.
 ![half-delay cell layout](doc/half_delay_layout.png)
 
 The H1 to H3 cell is drawn from the kit's PCells by `layout/half_delay.py` (276 by 149 um, 41,252 um2)
-and signed off alone by `signoff/half_delay.toml` (final CI run of 18ea1f3): zero errors in the kit's KLayout DRC deck, an LVS
+and signed off alone by `signoff/half_delay.toml` (CI run of 224c6bf): zero errors in the kit's KLayout DRC deck, an LVS
 match of 114 devices, and its extraction (1,148 fF of wiring) on 52 Cu per side with the bias 6% low,
 whose last microsecond moves 0.0086% at fast (extracted, final CI run). The planted fault, one Ci unit left unconnected, fails
 LVS.
