@@ -10,6 +10,7 @@ module cal_sar_tb;
   localparam real VREF = 0.5;
   localparam real BASE_UNITS = 11.0;
   localparam real SPAN_UNITS = 32.0;
+  localparam int BASE = int'(BASE_UNITS);
   localparam real TIME_TOLERANCE_NS = 0.001;
   localparam int DONE_CYCLES = 19;
   localparam int TIMEOUT_CYCLES = 100;
@@ -290,28 +291,28 @@ module cal_sar_tb;
           "reset held over the first edges");
 
     // sweep the target in quarter units across the span and past both ends
-    $display("cal_sar_tb: sweeping the target from 7.125 to 46.875 units in quarter units");
+    $display("cal_sar_tb: sweeping the target from %0.3f to %0.3f units in quarter units", BASE - 3.875, BASE + 35.875);
     context_name = "sweep";
-    for (int quarter = 4 * 7; quarter < 4 * 47; quarter++) begin
+    for (int quarter = 4 * (BASE - 4); quarter < 4 * (BASE + 36); quarter++) begin
       calibrate(quarter / 4.0 + 0.125, 0.0, 0.4 * PERIOD_NS, code, cycles);
     end
 
     // check both ends of the span
     $display("cal_sar_tb: targets far beyond both ends");
     context_name = "ends";
-    calibrate(3.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(BASE_UNITS - 8.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 0 && cal_done, "target far below the span leaves code 0");
-    calibrate(10.9, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(BASE_UNITS - 0.1, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 0 && cal_done, "target just below the span leaves code 0");
-    calibrate(43.1, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(BASE_UNITS + SPAN_UNITS - 0.9, 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 31 && cal_done, "target just above the span leaves code 31");
-    calibrate(100.0, 0.0, 0.4 * PERIOD_NS, code, cycles);
+    calibrate(3.0 * (BASE_UNITS + SPAN_UNITS), 0.0, 0.4 * PERIOD_NS, code, cycles);
     check(code == 31 && cal_done, "target far above the span leaves code 31");
 
     // round at the half step: just below and just above each boundary
-    $display("cal_sar_tb: half-unit rounding at every boundary from 12 to 42 units");
+    $display("cal_sar_tb: half-unit rounding at every boundary from %0d to %0d units", BASE + 1, BASE + 31);
     context_name = "rounding";
-    for (int boundary = 12; boundary <= 42; boundary++) begin
+    for (int boundary = BASE + 1; boundary <= BASE + 31; boundary++) begin
       calibrate(boundary - 0.01, 0.0, 0.4 * PERIOD_NS, code_below, cycles);
       calibrate(boundary + 0.01, 0.0, 0.4 * PERIOD_NS, code_above, cycles);
       check(code_above == code_below + 1, "targets either side of a half step take adjacent codes");
@@ -321,7 +322,7 @@ module cal_sar_tb;
     $display("cal_sar_tb: comparator offsets of 3 and 5 mV either way");
     context_name = "offset";
     offsets = '{3.0e-3, -3.0e-3, 5.0e-3, -5.0e-3};
-    offset_targets = '{27.0, 34.0, 41.0};
+    offset_targets = '{BASE_UNITS + 16.0, BASE_UNITS + 23.0, BASE_UNITS + 30.0};
     foreach (offsets[i]) begin
       foreach (offset_targets[j]) begin
         real target;
