@@ -82,14 +82,15 @@ ratio of 36,000 to 56,000.
 
 - The output summers S0 and S1 are still moving at the end of their slot when they drive the 1 pF
   load: the change over the last microsecond is 0.36 to 1.85% against a budget of 0.1% (settle_s
-  bench, schematic, bias 6% low). The interpolation error above already contains this error.
+  bench in the CI run of 224c6bf, schematic, bias 6% low). The interpolation error above already contains this error.
 - A frozen code moves with temperature. Calibrated at -40 C and run at 125 C the bias moves +1.8% at
   tt, -0.65% at slow and +0.9% at fast; calibrated hot and run cold, -2.6%, -0.1% and -1.0% (drift
-  bench, schematic). At the ss, bcs, 125 C and
+  bench, schematic, design runs of this DAC and reference outside CI). At the ss, bcs, 125 C and
   ff, wcs, 125 C crossings the reference moves about 8% over the range. Calibrate again if the die
   temperature moves by more than a few tens of degrees.
 - The trim DAC spans every crossing of process, passives, supply and temperature: the found code
-  stays at least 2 LSB inside 0 to 31 (bias_crossings configuration, schematic). Its step is
+  stays at least 2 LSB inside 0 to 31 (bias_crossings configuration in the CI run of 224c6bf,
+  schematic). Its step is
   1/(11 + code), up to 7.7% at the lowest code found, so the bias lies within half of that step of
   its target before mismatch.
 - The noise figure is an estimate from .noise of each cell in each phase, summed through the noise
@@ -105,7 +106,7 @@ the largest gain errors, and a table of the reference over temperature made by
 ![frequency response](plots/response.png)
 
 The frequency response of the model from 0 to 32 kHz, with the designed response and the transistor
-filter core's 2 kHz gain (model bench, fast).
+filter core's 2 kHz gain (model records at fast; the transistor point from the model bench at tt in the CI run of 224c6bf, schematic).
 
 ![passband](plots/passband.png)
 
@@ -119,7 +120,7 @@ table.
 
 ![calibration](plots/calibration.png)
 
-The trim code during the search (cal bench, tt, transistors): each bit is tried for four slots and
+The trim code during the search (cal bench, tt, schematic, CI run of 224c6bf): each bit is tried for four slots and
 kept or dropped after its window.
 
 ![bias over temperature](plots/bias_temperature.png)
@@ -127,12 +128,12 @@ kept or dropped after its window.
 The bias error before and after trim over temperature, from the model calibrated at each
 temperature with the reference's current from the reference deck at that temperature (fast). The
 model's search ends 6 to 8 LSB inside the span from -40 to 125 C, with the bias within 1.7% of
-C_cal vref / T (doc/records/records.md). The record keeps the DAC's end-to-end base at its 125 C
+C_cal vref / T (model, `make records` at fast, doc/records/records.md). The record keeps the DAC's end-to-end base at its 125 C
 value (13.2 units, the 11 base units and the units' leakage at 125 C) at every temperature.
 
 ![noise shares](plots/noise_shares.png)
 
-Each cell's share of the output noise power (noise bench, tt, 27 C).
+Each cell's share of the output noise power (noise bench, tt, 27 C, schematic, CI run of 224c6bf).
 
 ![half-delay cell layout](half_delay_layout.png)
 
