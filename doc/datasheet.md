@@ -13,7 +13,7 @@ that their settling takes the same share of a slot at every corner. It draws und
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | inp, inn | input | 32 kS/s held stream, 0.6 Vpp differential full scale about vcm. Change it in slot B; it is sampled at the end of slot A |
-| outp, outn | output | 64 kS/s held samples, each side for a load of 1 pF to vss |
+| outp, outn | output | 64 kS/s samples, each driven in the second half of its slot and held on the 1 pF load from the slot's end until the other summer connects in mid-slot. While held, the pins float and droop at 125 C |
 | vcm | input | common-mode reference, vdd/2 |
 | vref | input | calibration reference, 0.5 V |
 | clk | input | 64 kHz clock, 50% duty |
@@ -47,8 +47,9 @@ search's clock stops.
 ## Figures
 
 Each figure is the worst over the corners where the specification asks for one. The corners are tt
-(1.2 V, 27 C), slow (ss MOS and wcs passives, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V, 125 C). The
-source column says whether the figure comes from the schematic with the extracted half-delay cell
+(1.2 V, 27 C), slow (ss MOS and wcs passives, 1.08 V, -40 C) and fast (ff and bcs, 1.32 V, 125 C).
+Output figures read each sample 20 ns before the end of the slot in which its summer drives the pins.
+The source column says whether the figure comes from the schematic with the extracted half-delay cell
 (every bench that instances H1 to H3 uses its extraction, every other block its schematic), from
 the model, or from the drawn cell alone. The whole-circuit and block figures come from the
 clean-clone CI run of 224c6bf (sign-off 1.6c), whose circuits are the ones described here, and so do
