@@ -6,12 +6,12 @@ calibration of the bias against c_cal
 .include circuits/strongarm.sp
 .include circuits/cal_sar.sp
 .include circuits/ota.sp
-* Restore trtol, which d_cosim lowers to 1, and use the whole-circuit benches' abstol and chgtol.
-* Without them a seed could stop with a time step too small while the comparator resolved a ramp
-* a few mV from vref.
+* Restore trtol, which d_cosim lowers to 1, and keep abstol and chgtol well under their defaults.
+* With the defaults a seed could stop with a time step too small while the comparator resolved a
+* ramp a few mV from vref. chgtol 1e-16 gave the same figures with a third more time points.
 * A 1 TOhm shunt at every node lets seed 4 at slow past the supply ramp, where it stopped with a
 * time step too small at 3 us; it adds 0.5 pA at most to the ramp node.
-.option num_threads=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 xtrtol=7 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-15 xtrtol=7 rshunt=1e12
 .param period=15.625u
 
 * supply and stimulus
@@ -63,7 +63,8 @@ save rst_n cal_done ramp vramp#branch vcopy#branch vrampsup#branch vmaster#branc
 + code0 code1 code2 code3 code4 window strobe cmp_clk decision vbr praw vdd
 * Run 100 us past cal_done, so that the last 50 us, where the currents are read, start after the
 * lines have settled from the code step and the ramp branch turning off (about 30 us at tt).
-tran 100n 380u
+* Steps of up to 500 ns move no figure by more than 0.004 percentage points against 100 ns.
+tran 500n 380u
 
 * cycles from reset release to cal_done
 meas tran t_done when v(cal_done)=0.6 rise=1
