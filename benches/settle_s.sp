@@ -81,11 +81,15 @@ cloadn outn 0 1p
 * start the outputs at vcm, so that the sense capacitors start at their settled charge
 .ic v(o0p)={vdd/2} v(o0n)={vdd/2} v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* chgtol 1e-15 (1 fC, a thousandth of the charge that 1 mV leaves on 1 pF of load) lets the quiet
+* parts of the slots take longer steps.
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save v(o0p) v(o0n) v(o1p) v(o1n) v(outp) v(outn)
 
 .control
-tran 2n 234.375u 0 50n
+* Largest step 100 ns: the slewing and settling edges take shorter steps of their own, and the
+* slow drift that the tail reads at the ends of the slots is smooth over 100 ns.
+tran 2n 234.375u 0 100n
 
 * transfer slots: S0 in slots 9, 11 and 13, S1 in slots 10, 12 and 14 (slot k ends at (k+1)*15.625 us)
 let vod0 = v(o0p) - v(o0n)

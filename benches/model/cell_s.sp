@@ -78,11 +78,15 @@ igm o1p o1n pulse(0 5n {5*slot+0.2u} 5n 5n {slot-0.5u} 1)
 * start the outputs at vcm, so that the sense capacitors start at their settled charge
 .ic v(o0p)={vdd/2} v(o0n)={vdd/2} v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* chgtol 1e-15 (1 fC, a thousandth of the charge that 1 mV leaves on 1 pF of load) lets the quiet
+* parts of the slots take longer steps.
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save v(o0p) v(o0n) v(o1p) v(o1n) v(s0p0) v(s0n0) v(outp) v(outn)
 
 .control
-tran 2n 187.5u 0 50n
+* Largest step 100 ns, under a seventh of the shortest settling time constant read here (about
+* 0.75 us at slow); the edges and the slewing take shorter steps of their own.
+tran 2n 187.5u 0 100n
 
 * gm from S1's output with and without the current, at the end of two sampling slots
 let vodgm = v(o1p) - v(o1n)
