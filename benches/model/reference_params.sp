@@ -36,7 +36,9 @@ vformula formula 0 {(cap_carea*31.6*31.6 + 40e-18*4*31.6)*1e12}
 
 .control
 save i(vmaster0) i(vmaster16) i(vmaster31) i(vmasterh) i(vcal) v(formula)
-tran 100n 400u 0 100n
+* Largest step 1 us: the lines are still long before the figures' windows, which average over
+* 50 us or more, and the supply ramp and the start-up take shorter steps of their own.
+tran 1u 400u 0 1u
 
 * master currents over the last 50 us, and their change from the 50 us before
 meas tran i_code0 avg i(vmaster0) from=350u to=400u
