@@ -188,7 +188,8 @@ in the last column means that the covering bench is listed in ``signoff/pending`
      - ``tests/test_slot_table.py``
 
 A review of the third landing added cases T1 to T5 on the bias, each computed from DC runs across
-the crossings of process, passives, supply and temperature.
+the crossings of process, passives, supply and temperature, and cases T6 to T10 on the drawn cell,
+the loop benches and the CI run time, computed from the extraction and from profiled runs.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +238,43 @@ the crossings of process, passives, supply and temperature.
      - The ramp copy and its replicas switch off when cal_done rises, about 94 nW at tt.
      - ``cal`` bench, row ``ramp_off`` and its planted fault ``ramp_left_on``; ``tone`` bench, row
        ``power``
+   * - T6
+     - The extracted virtual grounds carry unequal fixed-net capacitance (vgn 63 fF, vgp 50 fF, 1.4%
+       of Ci), so the 8.3 mV common-mode drift in hold at fast becomes a 118 uV differential droop.
+     - moderate
+     - Open. Balanced virtual-ground routing (a difference under 1 fF) and a row on the cell's
+       common-mode to differential conversion are not built. The cell meets hd_drawn_settle.
+     - ``hd_drawn`` bench, row ``hd_drawn_settle``; pending ``layout_balance``
+   * - T7
+     - The output and common-mode tracks couple unevenly (outp to foldp 19.3 fF against outn to
+       foldn 1.6 fF; cmfb to sinkp 28.1 fF against cmfb to sinkn 4.5 fF).
+     - minor
+     - Open. Mirrored track order on the two sides is not drawn.
+     - pending ``layout_balance``
+   * - T8
+     - hd_drawn's cm_overshoot_mv reads the charge-sharing step 8 ns into hold, while the common
+       mode ends 26 mV under vcm at fast and still moves 0.8 mV/us.
+     - minor
+     - Open. The bench does not yet print the common mode's last-microsecond change; it prints its
+       offset from vcm at the end of hold (cm_err_mv).
+     - pending ``hd_drawn_cm``
+   * - T9
+     - The stability bench's wiring estimates are 4 to 8 times under the extraction (virtual
+       grounds 10 against 74 to 87 fF, outputs 20 against 81 to 93 fF, folding nodes none against 62
+       to 69 fF).
+     - moderate
+     - Open. The loops are still judged on the schematic's estimates.
+     - ``stability`` bench, rows ``stability_dm`` and ``stability_cm``; pending ``stability_loads``
+   * - T10
+     - CI at 218 core-minutes with a longest run of 29.4 minutes; device evaluation is 82% of a
+       whole-circuit run and 27% of its time points are rejected.
+     - serious
+     - Partly fixed. The cal bench takes chgtol 1e-15 and 500 ns steps, and the settling benches
+       and the model's cell decks 100 ns steps, for the same figures (design notes, failures 83
+       and 85). KLU and every looser tolerance stopped or spoiled a whole-circuit run, so each still
+       takes about 41 minutes of CPU on this machine, and the model bench keeps its own filter-core
+       run, since sign-off keys each figure to the bench that prints it (failure 86).
+     - core-minute ledger printed by ``.ci/run``; pending ``ci_budget``
 
 A review of the bias second cut, by one reviewer who had only the specification and the plan of the
 change, added cases B6 to B13. The reviewer computed by hand and ran small decks of the kit's
@@ -273,9 +311,10 @@ devices, not the project's circuits, so its figures are estimates beside the ben
      - A frozen code drifts -5.1% at tt, -7.8% at fast and -16.6% at ff, wcs from -40 to 125 C (a
        loop model of the reference), so -6% of trim plus the drift reaches -11 to -22%.
      - serious
-     - Partly open. The drift bench on the circuit reads +1.8/-2.6% at tt, -0.65/-0.10% at slow and
-       +0.89/-0.96% at fast; the ss, bcs and ff, wcs crossings move about 8%. No drift row exists
-       and the settling rows still run 6% low.
+     - Open. The drift bench on the circuit reads +1.8/-2.6% at tt, -0.65/-0.10% at slow and
+       +0.89/-0.96% at fast, and at 1.08 V +3.3/-9.1% at ss with bcs passives and -10.1/+13.1% at
+       ff with wcs passives (commit a61242f, schematic). No drift row exists and the settling rows
+       still run 6% low.
      - ``drift`` bench; pending ``drift_row``
    * - B9
      - At ff and 125 C an off unit leaks 8 to 63% of a unit through a minimum switch, so the

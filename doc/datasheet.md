@@ -85,10 +85,12 @@ ratio of 36,000 to 56,000.
   load: the change over the last microsecond is 0.36 to 1.85% against a budget of 0.1% (settle_s
   bench in the CI run of 224c6bf, schematic, bias 6% low). The interpolation error above already contains this error.
 - A frozen code moves with temperature. Calibrated at -40 C and run at 125 C the bias moves +1.8% at
-  tt, -0.65% at slow and +0.9% at fast; calibrated hot and run cold, -2.6%, -0.1% and -1.0% (drift
-  bench, schematic, design runs of this DAC and reference outside CI). At the ss, bcs, 125 C and
-  ff, wcs, 125 C crossings the reference moves about 8% over the range. Calibrate again if the die
-  temperature moves by more than a few tens of degrees.
+  tt, -0.65% at slow and +0.9% at fast, and calibrated hot and run cold, -2.6%, -0.1% and -1.0%
+  (drift bench at commit a61242f, schematic, outside CI). Where the MOS and passive corners cross,
+  the drift is larger. With ss MOS and bcs passives it reads +3.3% and -9.1% at 1.08 V, and with
+  ff MOS and wcs passives -10.1% and +13.1% at 1.08 V (the same bench at those crossings of
+  signoff/bias_crossings.toml, same commit). Calibrate again if the die temperature moves by more
+  than a few tens of degrees.
 - The trim DAC spans every crossing of process, passives, supply and temperature: the found code
   stays at least 2 LSB inside 0 to 31 (bias_crossings configuration in the CI run of 224c6bf,
   schematic). Its step is

@@ -619,3 +619,42 @@ with an offset of about 10 mV that settles over the first 0.15 ms (failure 63).
     fired ("trouble with node vref" at 0.1348 ms in the tone bench). The comparator is back to the
     plain latch and the spread stays open; a latch clock with a sharp edge from the cell's own
     logic, not an RC ramp, is the next step.
+83. **Looser solver settings stop or spoil the whole-circuit runs.** On 0.1 ms of the tone bench at
+    tt (SPARSE, reltol 1e-4, chgtol 1e-16) ngspice took 5,149 accepted and 1,874 rejected time
+    points and 23,209 iterations, and device evaluation was 87% of its 328 s. After the supply
+    ramp, 60% of the accepted points fall in the 25 ns after each rising clock edge and 19% in the
+    25 ns after each falling one, where the divider, the phase logic and the switch drivers
+    switch. On the same 0.1 ms, KLU saved 5 to 13%, chgtol 1e-15 about 23%, reltol 2e-4 about 20%
+    more and reltol 5e-4 with chgtol 1e-15 about 52%. abstol 1e-12, trtol and xtrtol 14 or 25 and
+    itl4 of 20 or 40 changed no time point, gear at maxord 2 took 25% longer, xmu 0.45 stopped at
+    55 us, and a scratch copy of the kit's MIM model without its 55 mOhm series resistor gave the
+    same points. On full runs every looser setting failed somewhere. Reltol 5e-4 and 3e-4 stopped
+    with a time step too small at slow in the supply ramp (2.6 to 2.9 us). Reltol 2e-4 with chgtol
+    1e-15 stopped five of six runs (tt at 0.14 ms, fast at 0.36 and 0.46 ms, slow at 2.8 us and
+    0.21 ms), and the sixth, the multitone at tt, calibrated in 17.36 cycles but read 5.36 dB of
+    passband deviation and -6.3 dB of interpolation error, against -43.7 dB at tt in the CI run of
+    224c6bf. Chgtol 1e-15 alone stopped both slow runs (at 0.07 and 0.31 ms), and KLU alone the
+    multitone at slow (0.42 ms). The whole-circuit benches keep SPARSE at reltol 1e-4 and chgtol
+    1e-16, so a run still takes about 41 minutes of CPU on this machine (tone at tt, 40.7 minutes),
+    against 25. The cal bench takes chgtol 1e-15 and steps of up to 500 ns, which moved bias_trim
+    from 2.8221% to 2.8213% over its 42 runs and no other row by more than 0.004 percentage points,
+    in two thirds of the time. ci_budget stays listed.
+84. **KLU and chgtol 1e-15 slowed the start-up bench.** Its two whole circuits under reset, with no
+    clock, ran 18 minutes of CPU without finishing at tt against 4.4 minutes with SPARSE and chgtol
+    1e-16, so the bench is unchanged.
+85. **KLU and longer steps in the block decks.** KLU raised the Newton iterations of the model's
+    cell decks (cell_r at tt from 17,343 to 38,805, cell_s from 22,955 to 41,000) and saved nothing
+    in the settle bench, whose time is 90% device evaluation, so no block deck takes it. A 200 ns
+    largest step in the settle bench moved tail_pct at fast from 0.0085952% to 0.0083333%, so the
+    half-delay settling benches (settle, hd_settle_small, hd_drawn) take 100 ns, which moved every
+    row figure by under 2% of its value at the three corners (tail_pct at fast to 0.0085238%) for
+    about a third of the iterations. The summer settling bench and the model's cell decks take
+    100 ns and chgtol 1e-15 (s_slew_pct -1.46% to -1.55% at tt, the cells' time constants by up to
+    1.2%, gain_agree_db at tt 0.02104 to 0.02096 dB) for 51 to 60% of the iterations, and the
+    model's reference deck 1 us steps for about a third. The S-class fault still reads -16.4% to
+    -18.6% of slew at the three corners against the +-10% row.
+86. **The model's transistor figure cannot come from the tone bench's run.** Sign-off keys each
+    figure to the bench that prints it: a command bench named tone that printed model.y left a row
+    on model.y with no bench (signoff 1.6c, a toy configuration). The locked rows read tone.* and
+    model.gain_agree_db, so the model bench keeps its own 0.4 ms run of the filter core (KLU, 16.3
+    minutes at its slowest corner in the CI run of db0a3f0).
