@@ -68,9 +68,7 @@ xloadn vcm loadn cap_cmim w={7u*sqrt(load_units)} l={7u*sqrt(load_units)}
 .save v(outp) v(outn) v(vcm)
 
 .control
-* Largest step 100 ns: the output is nearly still where the measures read it, at the ends of the
-* slots, so 100 ns steps resolve its last microsecond to a fraction of a microvolt; the edges and
-* the slewing take shorter steps of their own.
+* Cap the step at 100 ns, which reads the nearly still output at the slot ends within a microvolt.
 tran 2n 406.25u 0 100n
 
 * offset at the end of the hold slot with the input at vcm

@@ -81,8 +81,7 @@ cloadn outn 0 1p
 * start the outputs at vcm, so that the sense capacitors start at their settled charge
 .ic v(o0p)={vdd/2} v(o0n)={vdd/2} v(o1p)={vdd/2} v(o1n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 
-* chgtol 1e-15 (1 fC, a thousandth of the charge that 1 mV leaves on 1 pF of load) lets the quiet
-* parts of the slots take longer steps.
+* chgtol 1e-15, a thousandth of the charge of 1 mV on 1 pF, lets quiet stretches take longer steps.
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save v(o0p) v(o0n) v(o1p) v(o1n) v(outp) v(outn)
 

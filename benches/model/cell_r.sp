@@ -111,8 +111,7 @@ xnsnu3 vcm ns_n cap_cmim w=8.6u l=8.6u                        $ repeated unit
 * start the outputs at vcm, so that the sense capacitors start at their settled charge
 .ic v(outp)={vdd/2} v(outn)={vdd/2}
 
-* chgtol 1e-15 (1 fC, a thousandth of the charge that 1 mV leaves on 1 pF of load) lets the quiet
-* parts of the slots take longer steps.
+* chgtol 1e-15, a thousandth of the charge of 1 mV on 1 pF, lets quiet stretches take longer steps.
 .option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-15
 .save v(outp) v(outn) v(xp) v(xn) i(vgmop1) i(vgmon1) i(vgmop2) i(vgmon2)
 
